@@ -1,0 +1,63 @@
+BUILD := build
+RTL_BUILD := $(BUILD)/rtl
+RTL := rtl/kt_digital.sv
+COSIM := rtl/kt_cosim.sv
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+
+IVERILOG := iverilog
+YOSYS := yosys
+SIGNOFF := signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl test test-own test-rtl signoff synth conversion flash tables
+
+all: rtl
+
+# PYTHON ENVIRONMENT
+$(PYTHON): requirements.txt
+	tools/install.sh
+	touch $@
+
+# LOGIC FOR D_COSIM
+rtl: $(RTL_BUILD)/kt_cosim.vvp $(RTL_BUILD)/kt_cosim_model.sp
+
+$(RTL_BUILD)/kt_cosim.vvp: $(COSIM) $(RTL) | $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s kt_cosim -o $@ $(COSIM) $(RTL)
+
+# ngspice lowers the case of sim_args and resolves it from the run's own folder,
+# so the model card carries the absolute path of this work tree.
+$(RTL_BUILD)/kt_cosim_model.sp: Makefile | $(RTL_BUILD)
+	printf '%s\n' '.model kt_cosim_vvp d_cosim(simulation="ivlng" sim_args=["$(CURDIR)/$(RTL_BUILD)/kt_cosim.vvp"] delay=100p)' > $@
+
+$(RTL_BUILD):
+	mkdir -p $@
+
+# TESTS AND SIGN-OFF
+test: test-own signoff
+
+test-own: rtl $(PYTHON)
+	$(PYTHON) -m pytest tests -q
+
+test-rtl: test-own
+
+signoff: rtl $(PYTHON)
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@status=0; for config in $(CONFIGS); do \
+	    PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# SYNTHESIS CHECK
+synth: | $(RTL_BUILD)
+	$(YOSYS) -q -l $(RTL_BUILD)/synth.log -p 'read_slang $(RTL); synth -top kt_digital; check -assert; select -assert-none t:$$_DLATCH*; stat'
+
+# ONE CONVERSION AT TT AND 25 C
+conversion: rtl $(PYTHON)
+	$(PYTHON) benches/conversion.py --out $(BUILD)/conversion
+
+# DESIGN TABLES
+tables: $(PYTHON)
+	$(PYTHON) tools/gmid.py --out $(BUILD)/tables
+	$(PYTHON) tools/delay.py --out $(BUILD)/delay
+	for corner in tt slow fast; do $(PYTHON) tools/bias_sweep.py --corner $$corner; done

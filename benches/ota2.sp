@@ -1,0 +1,98 @@
+kt_ota2 loop gain in its integration network
+.option num_threads=1
+
+* SUPPLIES AND REFERENCES
+* Bias block output at the three signoff corners (PTAT over rppd).
+.param ibias_nom = {vdd < 3.15 ? 3.75u : (vdd > 3.45 ? 7u : 5u)}
+vavdd avdd 0 {vdd}
+vvcm vcm_src 0 1.3
+rvcm vcm_src vcm 10k
+cvcm vcm 0 10p
+vref ref 0 1.1
+
+* INTEGRATION NETWORK HALF
+* The loop opens at the OTA input. vinj is a series voltage injection and iinj a
+* shunt current injection, one of them active in each copy below, so that the two
+* copies together give the loop gain with the gate load on the network side.
+.subckt int2_half out sum gate vcm ref cmfb params: vi=0 ii=0 ph=0
+xcint sum out cap_cmim w=9.08u l=9.08u m=2
+rdc sum out 10g
+xcs sum ins cap_cmim w=9.08u l=9.08u
+xcd sum ind cap_cmim w=6.4u l=6.4u
+rsws ins ref 1k
+rswd ind ref 1k
+cw_sum sum 0 20f
+vinj gate sum dc 0 ac {vi} {ph}
+iinj 0 gate dc 0 ac {ii} {ph}
+
+* seven preamp inputs and CMFB caps
+xcload out 0 cap_cmim w=9.62u l=9.62u
+xccm out cmfb cap_cmim w=5.75u l=5.75u
+xccs out cmfb cap_cmim w=4.05u l=4.05u
+cw_out out 0 50f
+.ends int2_half
+
+* OTA IN ITS LOOP
+.subckt int2_loop avdd vcm ref params: vi=0 ii=0
+xdut avdd 0 inp inn outp outn cmfb vcmb ibias kt_ota2
+ibias ibias 0 {ibias_nom}
+rbias ibias 0 10meg
+xhalfp outp sump inn vcm ref cmfb int2_half vi={vi} ii={ii} ph=0
+xhalfn outn sumn inp vcm ref cmfb int2_half vi={vi} ii={ii} ph=180
+
+* The refreshed CMFB caps hold VCM - VCMB, so CMFB = VCMB + (Vocm - VCM) at DC.
+* The source acts through 10 GOhm only, which is open above a few Hz.
+rcmp outp ocm 10g
+rcmn outn ocm 10g
+bcm cmdc 0 v = v(ocm) - v(vcm) + v(vcmb)
+rcm cmdc cmfb 10g
+.ends int2_loop
+
+xvolt avdd vcm ref int2_loop vi=0.5 ii=0
+xcurr avdd vcm ref int2_loop vi=0 ii=0.5
+
+.control
+ac dec 40 1 1g
+
+* LOOP GAIN
+let vx = v(xvolt.inn) - v(xvolt.inp)
+let vy = v(xvolt.sump) - v(xvolt.sumn)
+let tv = -vy / vx
+let inet = i(v.xcurr.xhalfp.vinj) - i(v.xcurr.xhalfn.vinj)
+let ti = inet / (1 - inet)
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let loopdb = db(loop)
+let loopph = 180 / pi * cph(loop)
+let freq = real(frequency)
+
+* OTA GAIN
+let gain = (v(xvolt.outp) - v(xvolt.outn)) / (v(xvolt.inp) - v(xvolt.inn))
+let gaindb = db(gain)
+
+* UNITY CROSSING
+let n = length(loopdb)
+let k = 1
+let found = 0
+let pm = 0
+while k < n
+  if found = 0
+    if loopdb[k] < 0
+      if loopdb[k-1] >= 0
+        let frac = loopdb[k-1] / (loopdb[k-1] - loopdb[k])
+        let pm = 180 + loopph[k-1] + frac * (loopph[k] - loopph[k-1])
+        let found = 1
+      end
+    end
+  end
+  let k = k + 1
+end
+
+let dcgain = gaindb[0]
+if dcgain > 0
+  echo "dc_gain_db = $&dcgain"
+end
+if found = 1
+  echo "pm_deg = $&pm"
+end
+.endc
+.end

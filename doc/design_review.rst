@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the specification
+and the plan. They worked concrete cases through it by reading and by arithmetic, and ran
+no circuit simulation. The table keeps each fault that held, the fix that went into the
+plan or the circuits, and the run or test that covers it. A part that is not built yet is
+named, and its rows stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - alpha = 11 assumed a silicon VBE. The kit's SiGe npn13G2 gives VBE of 0.78 to
+       0.58 V at 4 uA, so R rose by 150 mV over the range and the trimmed error reached
+       -3.2 C at tt.
+     - high
+     - alpha from a .dc sweep of kt_bias in half units from 7 to 8.5. R is flattest at
+       alpha = 7 (27 mV peak to peak at tt), so Cu = 2, alpha Cu = 14 and Cint1 = 8 units.
+     - ``tools/bias_sweep.py`` at tt, slow and fast (doc/notes/alpha-and-mapping.md);
+       the conversion bench's reading row at tt. The model's accuracy row is not built yet.
+   * - 2
+     - With the corrected alpha one code of A/16128 is about 0.05 C, not finer than the
+       0.05 C the specification asks for.
+     - high
+     - CODE = 16 (SS + 2S) + 8r - 4124 + OFFSET, one code A/32256 = 0.026 C.
+     - rtl/kt_digital.sv; the known-answer conversions of ``tests/test_rtl.py``;
+       ``tests/test_measure.py`` checks the mapping's step.
+   * - 3
+     - A short EN pulse, EN during wake-up or a slow AVDD ramp restarts the reference
+       while the logic runs on, and READY rises over a wrong CODE. With DVDD absent the
+       EN shifter's state is undefined.
+     - high
+     - EN low resets the logic asynchronously; kt_bias gives bias_ok, the wake count runs
+       only while it is high, and its loss abandons the conversion. AVDD-side shifters
+       settle to off without DVDD.
+     - Built in kt_digital, kt_bias and kt_phases. The own benches for a short EN pulse,
+       EN during wake-up, the AVDD ramp and DVDD absent are not built yet.
+   * - 4
+     - VREFQ = 1.2 V against R of 1.24 to 1.39 V gives up to 3.9 C of gain error, and the
+       end residue leaves the flash span.
+     - medium
+     - VREFQ is R at 25 C, 1.09 V with alpha = 7. The first mapping folds R2/R(T) in.
+     - doc/notes/alpha-and-mapping.md; the conversion bench applies 1.09 V. The model
+       (R2/R from the sweep) is not built yet.
+   * - 5
+     - With a shared clocked tail each comparator's gain follows its own tap pair's
+       common mode, so the thresholds scale by up to 0.6.
+     - medium
+     - kt_comp weighs U2 and the tap pair in two PMOS pairs with their own fixed tails,
+       each in strong inversion with its bulk on its source.
+     - Own threshold bench ``benches/flash.sp``, which ``signoff run`` prints as the stretch
+       rows flash_gain, flash_gain_max and flash_decision (they gate nothing).
+   * - 6
+     - U2 is exactly zero after reset, so v[0] is set by offset and the bitstream departs
+       from the model's.
+     - medium
+     - The logic holds VZ high in the first integration cycle; kt_phases forces the DAC
+       selection to v = 0 there and the accumulators skip it.
+     - Conversion bench; ``tests/test_rtl.py``. The model's bitstream comparison is not
+       built yet.
+   * - 7
+     - Six flash comparators give r = 0 to 6 with a double-width middle bin.
+     - medium
+     - The middle comparator's decision on the last edge is the fourth thermometer bit, so
+       r runs from 0 to 7.
+     - ``tests/test_rtl.py`` known answers with r = 0 and r = 7.
+   * - 8
+     - The synchroniser was left out of the wake-up sum, and CMFB caps that start 1 V off
+       need 21 cycles to settle.
+     - medium
+     - WAKE = 6 cycles after the synchronised bias_ok. In the first of them the CMFB nodes
+       are held at VCMB and the outputs at the buffered VCM (doc/notes/preset-charge.md).
+     - Wakeup row, whose bench starts every CMFB cap 1 V off.
+   * - 9
+     - CODE was rewritten while READY stayed high, and CODE was unknown after reset.
+     - medium
+     - READY falls for the update, CODE is zero while EN is low, after bias_ok is lost and
+       before the first result.
+     - ``tests/test_rtl.py`` reset and READY/CODE timing tests. The reset row of the logic
+       is not built yet.
+   * - 10
+     - IS and rppd spread moves the PTAT part of VBE, which a one-point trim does not
+       remove (-1.1 C at 125 C, slow).
+     - medium
+     - Budget line of 1.1 C; block runs at three temperatures for the model.
+     - The model is not built yet.
+   * - 11
+     - One conversion takes far longer than planned, and the supply bench ran its two
+       conversions in series.
+     - medium
+     - The supply bench runs two processes; every whole-circuit bench sets minutes.
+     - Time of one conversion at tt on one thread in the README.
+   * - 12
+     - The OTA leak is Cs/(Cint A0) = 3/A0, not 1.5/A0.
+     - low
+     - OTA1 is designed for 70 dB.
+     - ota1 bench (75 dB at tt on the schematic). The model's leak term is not built yet.
+   * - 13
+     - BJT shot noise on the VBE nodes was missing from the noise budget.
+     - low
+     - Added to the budget; the stretch resolution stays open.
+     - The model is not built yet.
+   * - 14
+     - At 4 uA and 125 C VBE is about 0.58 V, below the 0.65 V that the HBT model names
+       as its valid range.
+     - low
+     - Kept, and stated in the datasheet.
+     - doc/datasheet.md.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - CODE went from the old word to zero as READY fell and from zero to the new word as
+       READY rose, so a reader on another clock could see READY high with bits of the
+       new word still zero.
+     - medium
+     - While EN is high the old CODE holds for one cycle after READY falls, the new CODE
+       follows, and READY rises one cycle later. CODE is zeroed only by EN low, the loss
+       of bias_ok, or before the first result.
+     - ``tests/test_rtl.py`` READY/CODE timing test.

@@ -1,0 +1,126 @@
+// Sequencer and decimator of the kaytherm incremental converter.
+`timescale 1ns / 1ps
+
+module kt_digital (
+    input  logic        clk,
+    input  logic        en,
+    input  logic        bias_ok,
+    input  logic [6:0]  comp,     // comp[3] is the loop bit
+    input  logic [9:0]  offset,   // two's complement
+    output logic [13:0] code,
+    output logic        ready,
+    output logic        run,
+    output logic        rst,
+    output logic        pre,
+    output logic        vz,
+    output logic        fl
+);
+
+    localparam int WAKE = 6;
+    localparam int CODE_MAX = 16383;
+
+    // RESET AND BIAS SYNCHRONISERS
+    logic en_meta, reset_n;
+    logic bias_meta, bias_ok_s;
+
+    always_ff @(posedge clk or negedge en)
+        if (!en) {reset_n, en_meta} <= 2'b00;
+        else     {reset_n, en_meta} <= {en_meta, 1'b1};
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) {bias_ok_s, bias_meta} <= 2'b00;
+        else          {bias_ok_s, bias_meta} <= {bias_meta, bias_ok};
+
+    // COMPARATOR SAMPLES
+    // The analog decides on the rising edge, so its bits are taken half a cycle later.
+    logic [6:0] comp_s;
+
+    always_ff @(negedge clk or negedge reset_n)
+        if (!reset_n) comp_s <= '0;
+        else          comp_s <= comp;
+
+    // STATE
+    logic [2:0]  wake;       // W0..W5, then held at WAKE
+    logic [5:0]  cycle;      // integration cycle, 0 outside integration
+    logic [5:0]  sum;        // S; v[0] is forced to 0, so S stays below 64
+    logic [10:0] sum2;       // SS
+    logic [2:0]  ones;       // flash thermometer count r
+    logic [1:0]  publish;    // load code, then raise ready
+
+    wire integrating = run && !rst;
+    wire resetting   = run && rst && wake == WAKE;
+    wire starting    = resetting || (run && wake == WAKE - 1);
+
+    // RESULT
+    function automatic logic [2:0] count_ones(input logic [6:0] bits);
+        count_ones = '0;
+        for (int k = 0; k < 7; k++)
+            count_ones += {2'b00, bits[k]};
+    endfunction
+
+    wire signed [16:0] total = $signed({1'b0, sum2, 4'b0000}) + $signed({1'b0, sum, 5'b00000})
+                             + $signed({1'b0, ones, 3'b000}) + $signed(offset) - 17'sd4124;
+    wire [13:0] result = total < 0 ? '0 : total > CODE_MAX ? 14'(CODE_MAX) : total[13:0];
+
+    // SEQUENCE
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            {run, rst, pre, vz, fl} <= '0;
+            wake    <= '0;
+            cycle   <= '0;
+            sum     <= '0;
+            sum2    <= '0;
+            ones    <= '0;
+            publish <= '0;
+            ready   <= 1'b0;
+            code    <= '0;
+        end else begin
+            // Code is cleared a cycle after run falls, so it never moves on the edge that drops ready.
+            if (!run)
+                code <= '0;
+            else if (publish[0] && bias_ok_s)
+                code <= result;
+
+            if (!bias_ok_s) begin
+                {run, rst, pre, vz, fl} <= 5'b01000;
+                wake    <= '0;
+                cycle   <= '0;
+                sum     <= '0;
+                sum2    <= '0;
+                publish <= '0;
+                ready   <= 1'b0;
+            end else begin
+                run <= 1'b1;
+                pre <= !run;
+                rst <= !(starting || (integrating && cycle != 6'd63));
+                vz  <= starting;
+                fl  <= integrating && cycle == 6'd62;
+
+                if (!run)
+                    wake <= '0;
+                else if (wake != WAKE)
+                    wake <= wake + 3'd1;
+
+                cycle <= integrating ? cycle + 6'd1 : '0;
+
+                // The cycle that ends I0 clears the sums; the loop bit is 0 there anyway.
+                if (integrating && cycle == 0) begin
+                    sum  <= '0;
+                    sum2 <= '0;
+                end else if (integrating) begin
+                    sum2 <= sum2 + 11'(sum);
+                    sum  <= sum + 6'(comp_s[3]);
+                end
+
+                if (resetting)
+                    ones <= count_ones(comp_s);
+
+                publish <= {publish[0], resetting};
+                if (publish[1])
+                    ready <= 1'b1;
+                else if (resetting)
+                    ready <= 1'b0;
+            end
+        end
+
+endmodule

@@ -1,0 +1,126 @@
+.subckt kt_bias AVDD DVDD VSS EN VBE1 VBE8 VCM IBO1 IBO2 IBC1 IBC2 IBC3 IBC4 IBC5 IBC6 IBC7 ENH BIAS_OK
+
+* ENABLE LEVEL SHIFTER
+* EN input inverter on DVDD
+xmi1p enb_l EN DVDD DVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; minimum-ish, drives one gate
+xmi1n enb_l EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* cross-coupled pull-ups, input pull-downs
+xml1p enbx enx AVDD AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak against the pull-downs at DVDD 1.08 V
+xml2p enx enbx AVDD AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xml1n enbx EN VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; strong, driven from 1.08 V at slow
+xml2n enx enb_l VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Leaks enx low so the shifter settles to off when DVDD is absent.
+xmlk enx VSS VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+cpw enx VSS 20f   ; power-up bias towards off
+* AVDD buffers: ENH, ENBH and the delayed copy for the start-up kick
+xmb1p enbh enx AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmb1n enbh enx VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmb2p ENH enbh AVDD AVDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; drives the ladder and phase enables
+xmb2n ENH enbh VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmb3p kick enbh AVDD AVDD sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; slow edge, after enbh has released the start-up reset
+xmb3n kick enbh VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* CORE (1 uA a branch at 25 C)
+* PMOS mirror, strong inversion for matching
+xmp1 vgn vgp AVDD AVDD sg13_hv_pmos w=6u l=4u as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; gm/ID 8 at 1 uA
+xmp2 vgp vgp AVDD AVDD sg13_hv_pmos w=6u l=4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* NMOS pair sets VBE1 = VBE8 + I*R1
+xmn1 vgn vgn xq1 VSS sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; weak inversion, low offset
+xmn2 vgp vgn xr1 VSS sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xq1c xq1 xq1 VSS VSS npn13G2 nx=1
+xr1 xr1 xq8 VSS rppd w=0.5u l=103u b=0   ; 53.5 kOhm, VT ln8 / 1 uA
+xq8c1 xq8 xq8 VSS VSS npn13G2 nx=1
+xq8c2 xq8 xq8 VSS VSS npn13G2 nx=1
+xq8c3 xq8 xq8 VSS VSS npn13G2 nx=1
+xq8c4 xq8 xq8 VSS VSS npn13G2 nx=1
+xq8c5 xq8 xq8 VSS VSS npn13G2 nx=1
+xq8c6 xq8 xq8 VSS VSS npn13G2 nx=1
+xq8c7 xq8 xq8 VSS VSS npn13G2 nx=1
+xq8c8 xq8 xq8 VSS VSS npn13G2 nx=1
+
+* disable
+xmoffp vgp ENH AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmoffn vgn enbh VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* START-UP
+* The enable edge charges su through ckick; the running core discharges it, so nothing flows once started.
+xcsu kick su cap_cmim w=8u l=8u   ; 0.1 pF against about 10 fF on su
+xmsu vgp su VSS VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak: a strong kick overshot every mirror and VCM by 1 V
+xmsd su vgn VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; core running: release
+xmsr su enbh VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; disabled: held low
+
+* SENSING PAIR (4 uA each at 25 C)
+* Four fingers of the core's unit each, long L for output resistance against AVDD.
+xms1 VBE1 vgp AVDD AVDD sg13_hv_pmos w=24u l=4u ng=4 as=4.56p ad=4.56p ps=33.4u pd=33.4u
+xms8 VBE8 vgp AVDD AVDD sg13_hv_pmos w=24u l=4u ng=4 as=4.56p ad=4.56p ps=33.4u pd=33.4u
+xqs1 VBE1 VBE1 VSS VSS npn13G2 nx=1
+xqs81 VBE8 VBE8 VSS VSS npn13G2 nx=1
+xqs82 VBE8 VBE8 VSS VSS npn13G2 nx=1
+xqs83 VBE8 VBE8 VSS VSS npn13G2 nx=1
+xqs84 VBE8 VBE8 VSS VSS npn13G2 nx=1
+xqs85 VBE8 VBE8 VSS VSS npn13G2 nx=1
+xqs86 VBE8 VBE8 VSS VSS npn13G2 nx=1
+xqs87 VBE8 VBE8 VSS VSS npn13G2 nx=1
+xqs88 VBE8 VBE8 VSS VSS npn13G2 nx=1
+
+* VCM REFERENCE: VBE + 4 uA * Rcm, about 1.35 V and flat within 0.15 V
+* 4 uA rather than 1 uA: at 640 kOhm VCM was still 0.1 V low when the first conversion started.
+xmc vcmr vgp AVDD AVDD sg13_hv_pmos w=24u l=4u ng=4 as=4.56p ad=4.56p ps=33.4u pd=33.4u   ; as the sensing legs
+xrcm vcmr xcm VSS rppd w=0.5u l=308u b=0   ; 160 kOhm
+xqcm xcm xcm VSS VSS npn13G2 nx=1
+xccr vcmr VSS cap_cmim w=36u l=36u   ; 2 pF, 0.3 us: bias_ok ignores the start-up kick
+
+* VCM BUFFER
+* Class AB follower. The switched caps dump up to 1 pC into VCM at each phase edge, which the
+* 160 kOhm reference alone took 7 us to recover. The level shifts source and sink the same
+* 2 uA at vcmr, so the reference carries only their mismatch.
+xmbs vgnb vgp AVDD AVDD sg13_hv_pmos w=12u l=4u ng=2 as=2.28p ad=2.28p ps=16.76u pd=16.76u   ; 2 uA, two core units
+xmbn vgnb vgnb vcmr VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; level shift up, matched to xmon
+xmbp vgpb vgpb vcmr vcmr sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; level shift down, matched to xmop
+xmbk vgpb vgr VSS VSS sg13_hv_nmos w=4u l=4u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u   ; 2 uA, two units of xmnr
+xmon AVDD vgnb VCM VSS sg13_hv_nmos w=8u l=2u ng=2 as=1.52p ad=1.52p ps=11.04u pd=11.04u   ; twice xmbn: 4 uA quiescent
+xmop VSS vgpb VCM VCM sg13_hv_pmos w=16u l=2u ng=2 as=3.04p ad=3.04p ps=20.08u pd=20.08u   ; twice xmbp
+xccm VCM VSS cap_cmim w=58u l=58u   ; 5 pF, takes the edge of each dump
+* Disabled, the follower's gates float and once held VCM up, which set bias_ok at enable.
+xmoffb vgnb enbh VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmoffc VCM enbh VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* BIAS CURRENT OUTPUTS
+* 1 uA into the NMOS reference diode, mirrored out as sinks
+xmr vgr vgp AVDD AVDD sg13_hv_pmos w=6u l=4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmnr vgr vgr VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; gm/ID 8 for matching
+xmoffr vgr enbh VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmo1 IBO1 vgr VSS VSS sg13_hv_nmos w=10u l=4u ng=5 as=2.04p ad=2.04p ps=14.1u pd=14.1u   ; 5 uA for kt_ota1
+xmo2 IBO2 vgr VSS VSS sg13_hv_nmos w=10u l=4u ng=5 as=2.04p ad=2.04p ps=14.1u pd=14.1u   ; 5 uA for kt_ota2
+xmc1 IBC1 vgr VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 1 uA a comparator
+xmc2 IBC2 vgr VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmc3 IBC3 vgr VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmc4 IBC4 vgr VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmc5 IBC5 vgr VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmc6 IBC6 vgr VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmc7 IBC7 vgr VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* BIAS_OK
+* The VCM reference above the NMOS threshold pulls okb low against a fixed 1 uA pull-up. The pull-up must
+* not come from the core: with a dead core both legs were off and leakage set bias_ok at 125 C.
+* The switch sits on the supply side, so its gate edge does not couple into okb at enable.
+xmoks okm enbh AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmok okb VSS okm AVDD sg13_hv_pmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; about 1 uA, a tenth of the detector
+xmod okb vcmr VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmor okb ENH AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; disabled: not ok
+* AVDD inverter, then two DVDD inverters that shift the level down
+xmk1p okh okb AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmk1n okh okb VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmk2p okl okh DVDD DVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmk2n okl okh VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmk3p BIAS_OK okl DVDD DVDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmk3n BIAS_OK okl VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* WIRE LOADS
+cw1 vgp VSS 30f   ; wire load
+cw2 vgr VSS 30f   ; wire load
+cw3 VBE1 VSS 20f   ; wire load
+cw4 VBE8 VSS 20f   ; wire load
+cw5 VCM VSS 50f   ; wire load
+cw6 vcmr VSS 10f   ; wire load
+.ends kt_bias

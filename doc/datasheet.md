@@ -1,0 +1,79 @@
+# kaytherm datasheet
+
+kaytherm measures the die temperature of a PMIC on IHP SG13G2. It balances 7 delta VBE of a
+1:8 npn13G2 pair against VBE in a second-order incremental modulator over 64 cycles of a
+1 MHz clock, reads the second integrator's residue with a 3-bit flash, and returns a 14-bit
+code. Every figure below names the run that made it, and all of them come from transistor
+schematics (no layout is drawn yet) unless a row says model.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| AVDD | supply | 3.0 to 3.6 V | analog supply |
+| DVDD | supply | 1.08 to 1.32 V | logic supply, and the level of every digital pin |
+| VSS | supply | 0 V | ground |
+| VREFQ | input | 1.09 V | reference for the residue flash and the second integrator's DAC, from a source of 1 kOhm or less |
+| CLK | input | DVDD | 1 MHz conversion clock |
+| EN | input | DVDD | high to run; low powers down and resets the logic |
+| OFF[9:0] | input | DVDD | offset word in two's complement, -512 to 511 codes, added to every code |
+| CODE[13:0] | output | DVDD | result, valid while READY is high |
+| READY | output | DVDD | high while CODE holds a finished conversion |
+
+VREFQ feeds the 306 kOhm flash ladder (3.6 uA at tt) and the sampling caps of the second
+integrator, with 0.5 pF of decoupling on the die.
+
+## Operation
+
+EN high starts the bias at once. When its current has passed half of its -40 C value,
+bias_ok rises, and the logic synchronises it and counts six wake cycles. In the first of
+them the CMFB caps of both integrators are preset, and the last is the first conversion's
+reset cycle. A conversion is one reset cycle and 64 integration cycles, and conversions
+repeat every 65 cycles while EN is high.
+
+READY falls while the result is computed. CODE keeps the old word for one cycle after READY
+falls, the new word is written on the next edge, and READY rises one cycle after that, so a
+reader that samples READY high on any clock sees a settled word. CODE is zero while EN is low, after bias_ok is
+lost, and before the first result.
+
+| event | clock cycles | time at 1 MHz |
+|---|---|---|
+| EN to the first integration cycle | set by bias_ok, 2 synchroniser and 6 wake cycles | @WAKE@ |
+| one conversion | 65 | 65 us |
+| end of the 64th integration cycle to READY high | 3 | 3 us |
+
+## Code and temperature
+
+The logic computes CODE = 16 (SS + 2 S) + 8 r - 4124 + OFFSET, with S the number of ones
+in the loop's bitstream, SS the sum of its running counts and r the number of ones in the
+7-bit flash thermometer. CODE saturates at 0 and 16383. The untrimmed reading is
+
+    T = 0.026048 CODE - 163.76 C
+
+from a fit of T = A mu + B over a .dc temperature sweep of kt_bias at tt (A = 840.2 K,
+B = 2.70 K, fit residual 0.55 K peak to peak; `tools/bias_sweep.py --corner tt`, schematic).
+A one-point trim at 25 C sets OFFSET to the code error at that temperature. The error model
+will fix a and b from block runs; until then these figures stand.
+
+![kt_bias sweep](img/bias_sweep_tt.png)
+
+The plot shows VBE1, 7 delta VBE and their sum R over temperature at tt (schematic of
+kt_bias, `tools/bias_sweep.py --corner tt`, drawn by `tools/plots.py`).
+
+## Characteristics
+
+@CHARACTERISTICS@
+
+![one conversion](img/conversion_tt.png)
+
+The plot shows the differential outputs of both integrators and READY over the wake-up and
+the first conversion at tt and 25 C (@CONVRUN@, drawn by `tools/plots.py`).
+
+## Limits of validity
+
+- At 4 uA and 125 C the sensing pair's VBE is about 0.58 V, below the 0.65 V that the kit's
+  HBT model names as the lower edge of its fitted range. The readings at 125 C rest on the
+  model outside that range.
+- No figure here includes device mismatch, because the transistor benches run without
+  mismatch seeds until the error model takes block runs per seed.
+- No figure includes layout parasitics beyond the wire loads estimated in each block.
