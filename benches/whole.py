@@ -45,9 +45,8 @@ xdut avdd dvdd 0 vrefq clk en {offset} {codes} ready kaytherm
 {initial}
 .control
 set num_threads=1
-* The logic's bridges would lower trtol to 1 for the whole circuit; the analog default
-* of 7 takes 40 % fewer time points.
-set xtrtol=7
+* The logic's bridges lower trtol to 1 for the whole circuit. Raising it back to 7 with
+* xtrtol took fewer time points but stopped cold runs at phase edges in the HBT models.
 save {saves}
 tran 2n {stop}u 0 20n uic
 wrdata wave.txt {saves}

@@ -2,8 +2,8 @@
 
 # From tools/bias_sweep.py at tt (schematic of kt_bias, alpha = 7, VREFQ = R at 25 C,
 # the R2/R error of the decimator folded in). The model replaces these once it exists.
-A_KELVIN = 840.2
-B_KELVIN = 2.70
+A_KELVIN = 840.4
+B_KELVIN = 2.52
 
 CYCLES = 64
 CODE_PER_MU = 16 * CYCLES * (CYCLES - 1) // 2     # 32256

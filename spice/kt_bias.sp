@@ -21,22 +21,24 @@ xmb3p kick enbh AVDD AVDD sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2
 xmb3n kick enbh VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * CORE (1 uA a branch at 25 C)
+* Every npn13G2 here runs without self-heating (selft=0). At 0.4 to 4 uA they heat by under
+* 0.01 K, and the model's thermal node went NaN at phase edges in cold and hot runs.
 * PMOS mirror, strong inversion for matching
 xmp1 vgn vgp AVDD AVDD sg13_hv_pmos w=6u l=4u as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; gm/ID 8 at 1 uA
 xmp2 vgp vgp AVDD AVDD sg13_hv_pmos w=6u l=4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * NMOS pair sets VBE1 = VBE8 + I*R1
 xmn1 vgn vgn xq1 VSS sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; weak inversion, low offset
 xmn2 vgp vgn xr1 VSS sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xq1c xq1 xq1 VSS VSS npn13G2 nx=1
+xq1c xq1 xq1 VSS VSS npn13G2 nx=1 selft=0
 xr1 xr1 xq8 VSS rppd w=0.5u l=103u b=0   ; 53.5 kOhm, VT ln8 / 1 uA
-xq8c1 xq8 xq8 VSS VSS npn13G2 nx=1
-xq8c2 xq8 xq8 VSS VSS npn13G2 nx=1
-xq8c3 xq8 xq8 VSS VSS npn13G2 nx=1
-xq8c4 xq8 xq8 VSS VSS npn13G2 nx=1
-xq8c5 xq8 xq8 VSS VSS npn13G2 nx=1
-xq8c6 xq8 xq8 VSS VSS npn13G2 nx=1
-xq8c7 xq8 xq8 VSS VSS npn13G2 nx=1
-xq8c8 xq8 xq8 VSS VSS npn13G2 nx=1
+xq8c1 xq8 xq8 VSS VSS npn13G2 nx=1 selft=0
+xq8c2 xq8 xq8 VSS VSS npn13G2 nx=1 selft=0
+xq8c3 xq8 xq8 VSS VSS npn13G2 nx=1 selft=0
+xq8c4 xq8 xq8 VSS VSS npn13G2 nx=1 selft=0
+xq8c5 xq8 xq8 VSS VSS npn13G2 nx=1 selft=0
+xq8c6 xq8 xq8 VSS VSS npn13G2 nx=1 selft=0
+xq8c7 xq8 xq8 VSS VSS npn13G2 nx=1 selft=0
+xq8c8 xq8 xq8 VSS VSS npn13G2 nx=1 selft=0
 
 * disable
 xmoffp vgp ENH AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -53,21 +55,27 @@ xmsr su enbh VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * Four fingers of the core's unit each, long L for output resistance against AVDD.
 xms1 VBE1 vgp AVDD AVDD sg13_hv_pmos w=24u l=4u ng=4 as=4.56p ad=4.56p ps=33.4u pd=33.4u
 xms8 VBE8 vgp AVDD AVDD sg13_hv_pmos w=24u l=4u ng=4 as=4.56p ad=4.56p ps=33.4u pd=33.4u
-xqs1 VBE1 VBE1 VSS VSS npn13G2 nx=1
-xqs81 VBE8 VBE8 VSS VSS npn13G2 nx=1
-xqs82 VBE8 VBE8 VSS VSS npn13G2 nx=1
-xqs83 VBE8 VBE8 VSS VSS npn13G2 nx=1
-xqs84 VBE8 VBE8 VSS VSS npn13G2 nx=1
-xqs85 VBE8 VBE8 VSS VSS npn13G2 nx=1
-xqs86 VBE8 VBE8 VSS VSS npn13G2 nx=1
-xqs87 VBE8 VBE8 VSS VSS npn13G2 nx=1
-xqs88 VBE8 VBE8 VSS VSS npn13G2 nx=1
+xqs1 VBE1 VBE1 VSS VSS npn13G2 nx=1 selft=0
+xqs81 VBE8 VBE8 VSS VSS npn13G2 nx=1 selft=0
+xqs82 VBE8 VBE8 VSS VSS npn13G2 nx=1 selft=0
+xqs83 VBE8 VBE8 VSS VSS npn13G2 nx=1 selft=0
+xqs84 VBE8 VBE8 VSS VSS npn13G2 nx=1 selft=0
+xqs85 VBE8 VBE8 VSS VSS npn13G2 nx=1 selft=0
+xqs86 VBE8 VBE8 VSS VSS npn13G2 nx=1 selft=0
+xqs87 VBE8 VBE8 VSS VSS npn13G2 nx=1 selft=0
+xqs88 VBE8 VBE8 VSS VSS npn13G2 nx=1 selft=0
+* The switched caps move up to 0.2 pC on and off these nodes at every phase edge. Unheld, the
+* steps starved or flooded the diodes, and their self-heating nodes went NaN at -40 and 125 C.
+xcv1 VBE1 VSS cap_cmim w=58u l=58u   ; 5 pF, r_e of 6.5 kOhm settles it in 35 ns
+xcv8 VBE8 VSS cap_cmim w=58u l=58u   ; 5 pF, matched to xcv1
 
-* VCM REFERENCE: VBE + 4 uA * Rcm, about 1.35 V and flat within 0.15 V
+* VCM REFERENCE: VGS + 4 uA * Rcm, 1.25 / 1.37 / 1.54 V at -40 / 25 / 125 C
 * 4 uA rather than 1 uA: at 640 kOhm VCM was still 0.1 V low when the first conversion started.
 xmc vcmr vgp AVDD AVDD sg13_hv_pmos w=24u l=4u ng=4 as=4.56p ad=4.56p ps=33.4u pd=33.4u   ; as the sensing legs
-xrcm vcmr xcm VSS rppd w=0.5u l=308u b=0   ; 160 kOhm
-xqcm xcm xcm VSS VSS npn13G2 nx=1
+xrcm vcmr xcm VSS rppd w=0.5u l=320u b=0   ; 166 kOhm
+* A MOS diode, not an HBT: the npn13G2 here stopped cold and hot conversions with a NaN in its
+* self-heating node.
+xmcm xcm xcm VSS VSS sg13_hv_nmos w=20u l=1u ng=4 as=3.8p ad=3.8p ps=27.8u pd=27.8u   ; weak inversion, VGS falls as I R rises
 xccr vcmr VSS cap_cmim w=36u l=36u   ; 2 pF, 0.3 us: bias_ok ignores the start-up kick
 
 * VCM BUFFER

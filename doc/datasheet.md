@@ -48,10 +48,10 @@ The logic computes CODE = 16 (SS + 2 S) + 8 r - 4124 + OFFSET, with S the number
 in the loop's bitstream, SS the sum of its running counts and r the number of ones in the
 7-bit flash thermometer. CODE saturates at 0 and 16383. The untrimmed reading is
 
-    T = 0.026048 CODE - 163.76 C
+    T = 0.026054 CODE - 163.92 C
 
-from a fit of T = A mu + B over a .dc temperature sweep of kt_bias at tt (A = 840.2 K,
-B = 2.70 K, fit residual 0.55 K peak to peak; `tools/bias_sweep.py --corner tt`, schematic).
+from a fit of T = A mu + B over a .dc temperature sweep of kt_bias at tt (A = 840.4 K,
+B = 2.52 K, fit residual 0.55 K peak to peak; `tools/bias_sweep.py --corner tt`, schematic).
 A one-point trim at 25 C sets OFFSET to the code error at that temperature. The error model
 will fix a and b from block runs; until then these figures stand.
 

@@ -2,7 +2,8 @@
 
 We swept kt_bias over temperature with a .dc analysis (`python3 tools/bias_sweep.py --corner CORNER`,
 schematic, 5 K steps from -40 to 125 C, each output loaded by a PMOS diode). The sensing pair
-runs at about 4 uA at 25 C.
+runs at about 4 uA at 25 C. Every npn13G2 in kt_bias runs with selft=0, as in every bench
+(doc/notes/hbt-self-heating.md).
 
 | corner | VBE1 at -40 / 25 / 125 C (V) | delta VBE (mV) | VCM (V) |
 |---|---|---|---|
@@ -30,10 +31,10 @@ VREFQ is R at 25 C at tt, 1.0907 V, so the benches apply 1.09 V.
 The decimator takes R2/R as one, so the code follows mu (1 + (1 - R2/R)/16), since S is
 about 63 mu. Fitting T = A mu + B to that over the tt sweep gives
 
-- A = 840.2 K, B = 2.70 K, fit residual 0.55 K peak to peak
-- T = 0.026048 CODE - 163.76 C, with CODE = 32256 mu - 4096
+- A = 840.4 K, B = 2.52 K, fit residual 0.55 K peak to peak
+- T = 0.026054 CODE - 163.92 C, with CODE = 32256 mu - 4096
 
-The slow and fast sweeps give A = 848.3 and 835.4 K. Read through the tt mapping, their ideal
+The slow and fast sweeps give A = 848.5 and 835.6 K. Read through the tt mapping, their ideal
 codes at 25 C give 23.7 C (slow) and 25.5 C (fast), and that offset is what the OFFSET word
 trims. These numbers are in model/mapping.py until the model
 fixes a and b from the block runs.

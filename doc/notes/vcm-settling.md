@@ -18,3 +18,9 @@ buffer adds about 6 uA of AVDD current.
 While disabled the follower's gates floated and held VCM up, so bias_ok rose 28 ns after
 enable in the bias bench. Two switches now hold vgnb and VCM at VSS while disabled, and the
 bias_ok detector reads vcmr rather than VCM.
+
+The first conversions at -40 and 125 C with the follower stopped with a NaN in the
+self-heating node of the npn13G2 at the foot of the reference leg (xqcm), each at a phase
+edge in mid-conversion. That device now is an NMOS diode in weak inversion (xmcm, 20u/1u)
+under 166 kOhm, which gives VCM of 1.25 / 1.37 / 1.54 V at -40 / 25 / 125 C at tt against
+1.33 / 1.40 / 1.52 V with the HBT.
