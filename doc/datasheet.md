@@ -38,7 +38,7 @@ lost, and before the first result.
 
 | event | clock cycles | time at 1 MHz |
 |---|---|---|
-| EN to the first integration cycle | set by bias_ok, 2 synchroniser and 6 wake cycles | @WAKE@ |
+| EN to the first integration cycle | set by bias_ok, 2 synchroniser and 6 wake cycles | 10.3 us at every corner (CI run, wakeup bench) |
 | one conversion | 65 | 65 us |
 | end of the 64th integration cycle to READY high | 3 | 3 us |
 
@@ -62,12 +62,38 @@ kt_bias, `tools/bias_sweep.py --corner tt`, drawn by `tools/plots.py`).
 
 ## Characteristics
 
-@CHARACTERISTICS@
+All figures are from the run of `.ci/run` on a clean clone of commit b63e42d (`signoff run
+signoff/kaytherm.toml`, schematic). Rows that this run could not measure are named.
+
+| characteristic | tt | slow | fast | limit |
+|---|---|---|---|---|
+| untrimmed reading error at 125 C (tt) | 0.08 C | | | 2.5 C |
+| untrimmed reading error at -40 and 25 C (tt) | not measured, the simulation stops | | | 2.5 C |
+| reading at the corner's own temperature | not measured | -40.21 C at -40 C | not measured | |
+| AVDD current converting | 145.8 uA at 125 C | 79.5 uA | | 140 uA at tt, 25 C |
+| EN to the first conversion, settled | 10.30 us | 10.30 us | 10.30 us | 20 us |
+| output common-mode offset of int1 / int2 after wake-up | 44 / 66 mV | 39 / 62 mV | 47 / 65 mV | |
+| reference current within 1 % after EN | 1.72 us | 1.86 us | 1.52 us | 10 us |
+| AVDD current, EN low | 0.001 uA | 0.0002 uA | 0.053 uA | 2 uA |
+| DVDD current, EN low | 0.020 uA | 0.008 uA | 1.40 uA | reported |
+| OTA1 DC gain | 74.9 dB | 74.4 dB | 75.3 dB | 60 dB |
+| OTA1 phase margin | 91.0 deg | 91.1 deg | 90.9 deg | 55 deg |
+| OTA2 phase margin | 87.7 deg | 87.9 deg | 87.6 deg | 55 deg |
+| flash threshold gain, least to greatest | 0.9997 to 1.0004 | 0.9995 to 1.0018 | 0.9977 to 1.0007 | 0.9 to 1.1 |
+| comparator decision, 5 mV overdrive | 25.8 ns | 25.8 ns | 26.7 ns | 50 ns |
+
+The slow, tt and fast corners are ss at 3.0 V and -40 C, tt at 3.3 V and 25 C, and ff at
+3.6 V and 125 C, with DVDD at 1.08, 1.2 and 1.32 V. The CI run's conversions at tt and 25 C,
+at tt and -40 C, at the fast corner and at 3.6 V stopped with "timestep too small" on a
+rising clock edge (doc/notes/hbt-self-heating.md). An earlier work-tree run, with an HBT
+at the foot of the VCM reference and without the VBE caps, read 24.93 C at tt and 25 C
+(code 7244) with 113.4 uA of AVDD current.
 
 ![one conversion](img/conversion_tt.png)
 
 The plot shows the differential outputs of both integrators and READY over the wake-up and
-the first conversion at tt and 25 C (@CONVRUN@, drawn by `tools/plots.py`).
+the first conversion at tt and 125 C (CI run of commit b63e42d, schematic, drawn by
+`tools/plots.py`).
 
 ## Limits of validity
 
