@@ -15,10 +15,32 @@ vref ref 0 1.1
 * shunt current injection, one of them active in each copy below, so that the two
 * copies together give the loop gain with the gate load on the network side.
 .subckt int1_half out sum gate vcm ref cmfb params: vi=0 ii=0 ph=0
-xcint sum out cap_cmim w=9.08u l=9.08u m=8
+xcint1 sum out cap_cmim w=9.08u l=9.08u
+xcint2 sum out cap_cmim w=9.08u l=9.08u
+xcint3 sum out cap_cmim w=9.08u l=9.08u
+xcint4 sum out cap_cmim w=9.08u l=9.08u
+xcint5 sum out cap_cmim w=9.08u l=9.08u
+xcint6 sum out cap_cmim w=9.08u l=9.08u
+xcint7 sum out cap_cmim w=9.08u l=9.08u
+xcint8 sum out cap_cmim w=9.08u l=9.08u
 rdc sum out 10g
-xcs sum ins cap_cmim w=9.08u l=9.08u m=2
-xcd sum ind cap_cmim w=9.08u l=9.08u m=15
+xcs1 sum ins cap_cmim w=9.08u l=9.08u
+xcs2 sum ins cap_cmim w=9.08u l=9.08u
+xcd1 sum ind cap_cmim w=9.08u l=9.08u
+xcd2 sum ind cap_cmim w=9.08u l=9.08u
+xcd3 sum ind cap_cmim w=9.08u l=9.08u
+xcd4 sum ind cap_cmim w=9.08u l=9.08u
+xcd5 sum ind cap_cmim w=9.08u l=9.08u
+xcd6 sum ind cap_cmim w=9.08u l=9.08u
+xcd7 sum ind cap_cmim w=9.08u l=9.08u
+xcd8 sum ind cap_cmim w=9.08u l=9.08u
+xcd9 sum ind cap_cmim w=9.08u l=9.08u
+xcd10 sum ind cap_cmim w=9.08u l=9.08u
+xcd11 sum ind cap_cmim w=9.08u l=9.08u
+xcd12 sum ind cap_cmim w=9.08u l=9.08u
+xcd13 sum ind cap_cmim w=9.08u l=9.08u
+xcd14 sum ind cap_cmim w=9.08u l=9.08u
+xcd15 sum ind cap_cmim w=9.08u l=9.08u
 rsws ins ref 1k
 rswd ind ref 1k
 cw_sum sum 0 20f

@@ -15,7 +15,8 @@ vref ref 0 1.1
 * shunt current injection, one of them active in each copy below, so that the two
 * copies together give the loop gain with the gate load on the network side.
 .subckt int2_half out sum gate vcm ref cmfb params: vi=0 ii=0 ph=0
-xcint sum out cap_cmim w=9.08u l=9.08u m=2
+xcint1 sum out cap_cmim w=9.08u l=9.08u
+xcint2 sum out cap_cmim w=9.08u l=9.08u
 rdc sum out 10g
 xcs sum ins cap_cmim w=9.08u l=9.08u
 xcd sum ind cap_cmim w=6.4u l=6.4u

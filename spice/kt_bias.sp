@@ -76,7 +76,7 @@ xrcm vcmr xcm VSS rppd w=0.5u l=320u b=0   ; 166 kOhm
 * A MOS diode, not an HBT: the npn13G2 here stopped cold and hot conversions with a NaN in its
 * self-heating node.
 xmcm xcm xcm VSS VSS sg13_hv_nmos w=20u l=1u ng=4 as=3.8p ad=3.8p ps=27.8u pd=27.8u   ; weak inversion, VGS falls as I R rises
-xccr vcmr VSS cap_cmim w=36u l=36u   ; 2 pF, 0.3 us: bias_ok ignores the start-up kick
+xccr vcmr VSS cap_cmim w=36u l=36u   ; 2 pF, 0.3 us with the leg, filters the steps the level shifts pass
 
 * VCM BUFFER
 * Class AB follower. The switched caps dump up to 1 pC into VCM at each phase edge, which the
