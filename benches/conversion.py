@@ -44,6 +44,11 @@ def main():
         print("ready = 0")
         sys.exit(f"conversion failed: {error}")
 
+    try:
+        cost = whole.run_cost((deck.parent / "ngspice.log").read_text())
+    except ValueError as error:
+        sys.exit(f"conversion ran but its cost is unknown: {error}")
+
     reading = mapping.temperature(code)
     print("ready = 1")
     print(f"ready_us = {ready_at * 1e6:.3f}")
@@ -51,6 +56,9 @@ def main():
     print(f"reading_c = {reading:.3f}")
     print(f"reading_error_c = {abs(reading - temp):.3f}")
     print(f"iavdd_ua = {iavdd * 1e6:.2f}")
+    print(f"cpu_s = {cost['cpu_s']:.0f}")
+    print(f"points_per_us = {cost['points'] / STOP_US:.0f}")
+    print(f"rejected_points = {cost['rejected']:.0f}")
 
 
 if __name__ == "__main__":

@@ -45,10 +45,14 @@ xdut avdd dvdd 0 vrefq clk en {offset} {codes} ready kaytherm
 {initial}
 .control
 set num_threads=1
-* The logic's bridges lower trtol to 1 for the whole circuit. Raising it back to 7 with
-* xtrtol took fewer time points but stopped cold runs at phase edges in the HBT models.
+* The logic's bridges lower trtol to 1 for the whole circuit, which xtrtol undoes. The 0.5 ns
+* step limit is what keeps the run alive: a latch or an inverter fed by the RC delay that
+* snaps inside a longer step sends Newton off to hundreds of volts, PSP103 returns NaN there,
+* and every retry starts from that iterate (doc/notes/newton-divergence.md).
+set xtrtol=7
 save {saves}
-tran 2n {stop}u 0 20n uic
+tran 2n {stop}u 0 0.5n uic
+rusage trantime tranpoints accept rejected traniter
 wrdata wave.txt {saves}
 .endc
 .end
@@ -103,6 +107,27 @@ def build(folder, stop_us, avdd=None, offset=0, initial="", enable=True):
     path = folder / "whole.sp"
     path.write_text(deck)
     return path, float(temp.group(1)), float(avdd if avdd is not None else vdd.group(1))
+
+
+COST = {
+    "cpu_s": r"Transient analysis time = (\S+)",
+    "points": r"Transient timepoints = (\S+)",
+    "rejected": r"Rejected timepoints = (\S+)",
+    "iterations": r"Transient iterations = (\S+)",
+}
+
+
+def run_cost(log):
+    """CPU seconds, time points, rejected points and Newton iterations from ngspice's rusage lines."""
+    cost = {}
+    for name, pattern in COST.items():
+        found = re.findall(pattern, log)
+        if len(found) != 1:
+            raise ValueError(f"the log has {len(found)} lines for {name}, not one")
+        cost[name] = float(found[0])
+    if cost["cpu_s"] <= 0 or cost["points"] < 1:
+        raise ValueError("the log gives no transient time or no time point")
+    return cost
 
 
 def simulate(deck):

@@ -135,3 +135,15 @@ Second review
        follows, and READY rises one cycle later. CODE is zeroed only by EN low, the loss
        of bias_ok, or before the first result.
      - ``tests/test_rtl.py`` READY/CODE timing test.
+   * - 16
+     - The whole-circuit transient stopped with "timestep too small" at tt and -40 C
+       (31.5 us), tt and 25 C (72.5 us), at the fast corner (56.5 us) and in the 3.6 V
+       supply run (34.5 us), so the reading row could not be measured at two of its three
+       temperatures.
+     - high
+     - Numerical: a step that spans the snap of a latch or an inverter sends Newton off to
+       hundreds of volts, where PSP103 returns NaN and every retry stays NaN. The
+       whole-circuit deck limits the step to 0.5 ns and sets xtrtol=7
+       (doc/notes/newton-divergence.md). The circuit is unchanged.
+     - Reading row at -40, 25 and 125 C and the conversions at slow and fast in
+       ``signoff run``; CPU time of one conversion in the README.

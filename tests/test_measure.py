@@ -184,3 +184,29 @@ def test_conversion_without_ready_fails():
     waves["v(ready)"] = np.zeros_like(waves["time"])
     with pytest.raises(measure.MeasureError):
         conversion.evaluate(waves, 1.2, 3.3)
+
+
+# RUN COST
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_run_cost_known_answer():
+    cost = whole.run_cost((CASES / "ngspice_rusage.log").read_text())
+    assert cost == {"cpu_s": 2891.53, "points": 204658, "rejected": 6337, "iterations": 901234}
+
+
+def test_run_cost_missing_line_fails():
+    text = (CASES / "ngspice_rusage.log").read_text().replace("Rejected timepoints", "Rejected")
+    with pytest.raises(ValueError):
+        whole.run_cost(text)
+
+
+def test_run_cost_garbled_or_repeated_fails():
+    text = (CASES / "ngspice_rusage.log").read_text()
+    with pytest.raises(ValueError):
+        whole.run_cost(text.replace("= 2891.53", "= 28x1"))
+    with pytest.raises(ValueError):
+        whole.run_cost(text + "Transient timepoints = 5\n")
+    with pytest.raises(ValueError):
+        whole.run_cost(text.replace("= 2891.53", "= 0"))

@@ -18,17 +18,19 @@ datasheet's mapping turns it into degrees.
 
 ## Results
 
-Every figure is from transistor schematics (no layout is drawn yet). "CI run" is the run of
-`.ci/run` on a clean clone of commit b63e42d (`signoff run signoff/kaytherm.toml`, schematic).
+Every figure is from transistor schematics (no layout is drawn yet). "sim" is a
+`signoff sim signoff/kaytherm.toml` run of the named bench in the work tree of the commit
+that brought the 0.5 ns step limit (doc/notes/newton-divergence.md); "CI run" is the run of
+`.ci/run` on a clean clone of commit b63e42d, whose figures the deck change does not touch.
 
 | row | limit | result | where | run |
 |---|---|---|---|---|
-| untrimmed reading error | 2.5 C | 0.08 C (125.08 C read) | tt, 125 C | CI run |
-| untrimmed reading error | 2.5 C | not measured: the simulation stops at 72.5 us | tt, 25 C | CI run |
-| untrimmed reading error | 2.5 C | not measured: the simulation stops at 31.5 us | tt, -40 C | CI run |
-| reading at the slow corner | (agreement row) | -40.21 C at -40 C | slow | CI run |
-| AVDD current converting | 140 uA | not measured at tt; 79.5 uA at slow, 145.8 uA at tt and 125 C | tt | CI run |
-| reading shift, AVDD 3.0 to 3.6 V | 0.5 C | not measured: the 3.6 V simulation stops at 34.5 us | tt | CI run |
+| untrimmed reading error | 2.5 C | 0.209 C (-39.791 C read) | tt, -40 C | sim |
+| untrimmed reading error | 2.5 C | 0.032 C (25.032 C read) | tt, 25 C | sim |
+| untrimmed reading error | 2.5 C | 0.079 C (125.080 C read) | tt, 125 C | sim |
+| reading at the other corners (agreement row, model not built) | | -40.208 C at -40 C; 126.540 C at 125 C | slow; fast | sim |
+| AVDD current converting | 140 uA | 113.47 uA | tt, 25 C | sim |
+| reading shift, AVDD 3.0 to 3.6 V | 0.5 C | 0 C (24.823 C at both, one code) | tt | sim |
 | enable to first conversion, settled | 20 us | 10.30 us at every corner | tt, slow, fast | CI run |
 | reference current within 1 % after EN | 10 us | 1.86 us | slow | CI run |
 | AVDD current, EN low | 2 uA | 0.053 uA | fast | CI run |
@@ -39,12 +41,6 @@ Every figure is from transistor schematics (no layout is drawn yet). "CI run" is
 | flash threshold gain (own) | 0.9 to 1.1 | 0.998 to 1.002 | all | CI run |
 | flash decision time (own) | 50 ns | 26.7 ns | fast | CI run |
 | accuracy, resolution, agreement | model | not built | | |
-
-Where the simulation stops, ngspice gives up with "timestep too small" exactly on a rising
-CLK edge (doc/notes/hbt-self-heating.md); this is open, and those rows stand in
-signoff/pending. An earlier `signoff run` in the work tree (with an HBT at the foot
-of the VCM reference and without the VBE caps) converted at tt and 25 C to code 7244,
-24.93 C, 0.07 C off, with 113.4 uA of AVDD current.
 
 Rows that are not met or not built yet stand in `signoff/pending`, which CI prints. The
 model, the drawn first integrator, the logic's signoff benches and its flow are not built
@@ -66,11 +62,11 @@ and OSDI, Icarus Verilog, Yosys, the IHP SG13G2 kit under PDK_ROOT and `signoff`
 the machine; the script stops with a message where one is missing. CI runs `.ci/run`, which
 does the same with an empty HOME.
 
-One conversion (82 us of the whole circuit, EN to READY) runs on one ngspice thread. In the
-CI run, with ten simulations sharing eight cores, the slow-corner conversion took 62 minutes
-(47 s per simulated microsecond), and the whole CI run took 61 minutes. It ended in
-SIGNOFF FAIL, because the reading, supply current and supply shift rows were not measured
-and were not yet on the pending list, where they stand now.
+One conversion (82 us of the whole circuit, EN to READY) runs on one ngspice thread. With
+the 0.5 ns step limit it takes about 54 minutes of CPU at tt and 125 C and 2450 time points
+per simulated microsecond, against 44.7 minutes and 1238 points for the old deck in the same
+run (doc/notes/newton-divergence.md), so it is still five times over the plan's 10 minutes.
+Each conversion prints its own CPU time (cpu_s). The CI run of b63e42d took 61 minutes.
 
 ## Sign-off
 

@@ -62,15 +62,17 @@ kt_bias, `tools/bias_sweep.py --corner tt`, drawn by `tools/plots.py`).
 
 ## Characteristics
 
-All figures are from the run of `.ci/run` on a clean clone of commit b63e42d (`signoff run
-signoff/kaytherm.toml`, schematic). Rows that this run could not measure are named.
+The conversion figures are from `signoff sim` runs of the conversion and supply benches in
+the work tree of the commit that brought the 0.5 ns step limit (schematic). The other
+figures are from the run of `.ci/run` on a clean clone of commit b63e42d (`signoff run
+signoff/kaytherm.toml`, schematic), which that change does not touch.
 
 | characteristic | tt | slow | fast | limit |
 |---|---|---|---|---|
-| untrimmed reading error at 125 C (tt) | 0.08 C | | | 2.5 C |
-| untrimmed reading error at -40 and 25 C (tt) | not measured, the simulation stops | | | 2.5 C |
-| reading at the corner's own temperature | not measured | -40.21 C at -40 C | not measured | |
-| AVDD current converting | 145.8 uA at 125 C | 79.5 uA | | 140 uA at tt, 25 C |
+| untrimmed reading error at -40, 25 and 125 C (tt) | 0.209, 0.032, 0.079 C | | | 2.5 C |
+| reading at the corner's own temperature | 25.032 C at 25 C | -40.208 C at -40 C | 126.540 C at 125 C | |
+| AVDD current converting | 113.47 uA (92.49 at -40 C, 145.81 at 125 C) | 79.49 uA | 166.79 uA | 140 uA at tt, 25 C |
+| reading shift, AVDD 3.0 to 3.6 V | 0 C (one code at both) | | | 0.5 C |
 | EN to the first conversion, settled | 10.30 us | 10.30 us | 10.30 us | 20 us |
 | output common-mode offset of int1 / int2 after wake-up | 44 / 66 mV | 39 / 62 mV | 47 / 65 mV | |
 | reference current within 1 % after EN | 1.72 us | 1.86 us | 1.52 us | 10 us |
@@ -83,11 +85,9 @@ signoff/kaytherm.toml`, schematic). Rows that this run could not measure are nam
 | comparator decision, 5 mV overdrive | 25.8 ns | 25.8 ns | 26.7 ns | 50 ns |
 
 The slow, tt and fast corners are ss at 3.0 V and -40 C, tt at 3.3 V and 25 C, and ff at
-3.6 V and 125 C, with DVDD at 1.08, 1.2 and 1.32 V. The CI run's conversions at tt and 25 C,
-at tt and -40 C, at the fast corner and at 3.6 V stopped with "timestep too small" on a
-rising clock edge (doc/notes/hbt-self-heating.md). An earlier work-tree run, with an HBT
-at the foot of the VCM reference and without the VBE caps, read 24.93 C at tt and 25 C
-(code 7244) with 113.4 uA of AVDD current.
+3.6 V and 125 C, with DVDD at 1.08, 1.2 and 1.32 V. The reading steps in bins of 8 codes
+(0.21 C) where the residue changes by one, so the 3.0 and 3.6 V conversions gave one code
+while the 3.3 V conversion read one bin higher.
 
 ![one conversion](img/conversion_tt.png)
 

@@ -29,18 +29,15 @@ Attempts:
    points, because the d_cosim bridges force trtol to 1. With selft=0 on every HBT and
    trtol left at 1, the -40 C deck that had stopped at 5.5 us ran to its 8 us end, in
    about the same wall time under load (22 s per simulated microsecond against 27 s).
-
-Kept: selft=0 on every npn13G2 in kt_bias, the 5 pF caps on VBE1 and VBE8, and trtol at 1
-in the whole-circuit decks.
-
-Still open: in the CI run of that netlist the tt conversion at -40 C stopped at 31.5 us
-and the supply bench's 3.6 V conversion at 25 C at 34.5 us, both with timestep too small
-on the core HBT xq1c and no NaN. The reading row at -40 and 25 C, the supply current row and the
-supply shift row are therefore not measured, and stand in signoff/pending until the cause is found. The fast
-corner's conversion in the same run stopped at 56.5 us, and both tt conversions at 25 C
-at 72.5 us, on a node of the clock gate in kt_phases (xphases.gs). The conversions at tt and
-125 C and at the slow corner ran through and read 0.08 C and 0.21 C off. Every one of these stops falls exactly on a rising CLK edge, a
-breakpoint of the clock source.
-
 6. itl4=100 (Newton iterations per time point) on the -40 C deck of that CI run: it stopped
    at the same 31.5 us on xq1c. Not kept.
+
+Kept: selft=0 on every npn13G2 in kt_bias and the 5 pF caps on VBE1 and VBE8. The trtol of 1
+was later given up for xtrtol=7 with a 0.5 ns step limit (see below).
+
+Later CI runs of that netlist still stopped, with itl4 back at its default: the tt conversion at -40 C at 31.5 us and the
+supply bench's 3.6 V conversion at 34.5 us, on the core HBT xq1c and with no NaN reported,
+the fast conversion at 56.5 us and both tt conversions at 25 C at 72.5 us on a node of the
+clock gate in kt_phases (xphases.gs). The device named there turned out to be a bystander.
+The cause is a Newton solve that diverges when a step spans the snap of a latch or an
+inverter, and the fix is a 0.5 ns step limit (doc/notes/newton-divergence.md).
