@@ -25,10 +25,11 @@ rtl: $(RTL_BUILD)/kt_cosim.vvp $(RTL_BUILD)/kt_cosim_model.sp
 $(RTL_BUILD)/kt_cosim.vvp: $(COSIM) $(RTL) | $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -s kt_cosim -o $@ $(COSIM) $(RTL)
 
-# ngspice lowers the case of sim_args and resolves it from the run's own folder,
-# so the model card carries the absolute path of this work tree.
+# ngspice lowers the case of sim_args, which breaks any absolute path with a capital
+# in it, and resolves the path from the run's own folder. The card therefore names a
+# lower-case relative path, and each whole-circuit run gets a copy of the logic there.
 $(RTL_BUILD)/kt_cosim_model.sp: Makefile | $(RTL_BUILD)
-	printf '%s\n' '.model kt_cosim_vvp d_cosim(simulation="ivlng" sim_args=["$(CURDIR)/$(RTL_BUILD)/kt_cosim.vvp"] delay=100p)' > $@
+	printf '%s\n' '.model kt_cosim_vvp d_cosim(simulation="ivlng" sim_args=["$(RTL_BUILD)/kt_cosim.vvp"] delay=100p)' > $@
 
 $(RTL_BUILD):
 	mkdir -p $@

@@ -1,6 +1,7 @@
 """Deck and run of the whole kaytherm circuit, inside signoff or by hand."""
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +15,7 @@ import kit  # noqa: E402
 LEAF_CELLS = ("kt_bias", "kt_sc1", "kt_ota1", "kt_sc2", "kt_ota2", "kt_comp", "kt_ladder", "kt_phases")
 LEVELS = ("kt_logic", "kt_int1", "kt_int2", "kt_flash", "kaytherm")
 CODE_NETS = [f"code{bit}" for bit in range(14)]
+LOGIC = Path("build/rtl/kt_cosim.vvp")   # where the d_cosim card looks, from the run's folder
 
 DECK = """kaytherm whole circuit
 .include {header}
@@ -133,6 +135,12 @@ def run_cost(log):
 def simulate(deck):
     """Run ngspice on one thread in the deck's folder; return the waves by name."""
     folder = deck.parent
+    logic = ROOT / LOGIC
+    if not logic.exists():
+        raise SystemExit(f"{logic} is missing: run make rtl")
+    (folder / LOGIC).parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(logic, folder / LOGIC)
+
     init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     init += [f"osdi {kit.OSDI / name}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
     init += [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]

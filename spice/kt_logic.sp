@@ -1,6 +1,6 @@
-* The d_cosim model card is written by 'make rtl' with the absolute path of the
-* compiled logic, because d_cosim reads sim_args relative to the working folder
-* of the run and ngspice expands no variable there.
+* The d_cosim model card is written by 'make rtl'. ngspice lowers the case of its
+* sim_args and d_cosim reads them from the run's folder, so the card names
+* build/rtl/kt_cosim.vvp and every run needs a copy of the logic there.
 .include build/rtl/kt_cosim_model.sp
 
 .subckt kt_logic DVDD VSS CLK EN BIAS_OK C1 C2 C3 C4 C5 C6 C7 OFF0 OFF1 OFF2 OFF3 OFF4
