@@ -18,29 +18,28 @@ datasheet's mapping turns it into degrees.
 
 ## Results
 
-Every figure is from transistor schematics (no layout is drawn yet). "sim" is a
-`signoff sim signoff/kaytherm.toml` run of the named bench in the work tree of the commit
-that brought the 0.5 ns step limit (doc/notes/newton-divergence.md); "CI run" is the run of
-`.ci/run` on a clean clone of commit b63e42d, whose figures the deck change does not touch.
+Every figure is from transistor schematics (no layout is drawn yet), from the run of
+`.ci/run` on a clean clone of commit a30dba3 with an empty HOME (`signoff run
+signoff/kaytherm.toml`, SIGNOFF OPEN).
 
-| row | limit | result | where | run |
-|---|---|---|---|---|
-| untrimmed reading error | 2.5 C | 0.209 C (-39.791 C read) | tt, -40 C | sim |
-| untrimmed reading error | 2.5 C | 0.032 C (25.032 C read) | tt, 25 C | sim |
-| untrimmed reading error | 2.5 C | 0.079 C (125.080 C read) | tt, 125 C | sim |
-| reading at the other corners (agreement row, model not built) | | -40.208 C at -40 C; 126.540 C at 125 C | slow; fast | sim |
-| AVDD current converting | 140 uA | 113.47 uA | tt, 25 C | sim |
-| reading shift, AVDD 3.0 to 3.6 V | 0.5 C | 0 C (24.823 C at both, one code) | tt | sim |
-| enable to first conversion, settled | 20 us | 10.30 us at every corner | tt, slow, fast | CI run |
-| reference current within 1 % after EN | 10 us | 1.86 us | slow | CI run |
-| AVDD current, EN low | 2 uA | 0.053 uA | fast | CI run |
-| DVDD current, EN low (reported) | none | 1.40 uA | fast | CI run |
-| OTA1 DC gain | 60 dB | 74.4 dB (schematic; the row asks for the extracted OTA) | slow | CI run |
-| OTA1 phase margin | 55 deg | 90.9 deg (schematic) | fast | CI run |
-| OTA2 phase margin | 55 deg | 87.6 deg | fast | CI run |
-| flash threshold gain (own) | 0.9 to 1.1 | 0.998 to 1.002 | all | CI run |
-| flash decision time (own) | 50 ns | 26.7 ns | fast | CI run |
-| accuracy, resolution, agreement | model | not built | | |
+| row | limit | result | where |
+|---|---|---|---|
+| untrimmed reading error | 2.5 C | 0.209 C (-39.791 C read) | tt, -40 C |
+| untrimmed reading error | 2.5 C | 0.032 C (25.032 C read) | tt, 25 C |
+| untrimmed reading error | 2.5 C | 0.079 C (125.079 C read) | tt, 125 C |
+| reading at the other corners (agreement row, model not built) | | -40.208 C at -40 C; 126.538 C at 125 C | slow; fast |
+| AVDD current converting | 140 uA | 113.47 uA | tt, 25 C |
+| reading shift, AVDD 3.0 to 3.6 V | 0.5 C | 0 C (24.823 C at both, the same code) | tt |
+| enable to first conversion, settled | 20 us | 10.30 us at every corner | tt, slow, fast |
+| reference current within 1 % after EN | 10 us | 1.86 us | slow |
+| AVDD current, EN low | 2 uA | 0.053 uA | fast |
+| DVDD current, EN low (reported) | none | 1.40 uA | fast |
+| OTA1 DC gain | 60 dB | 74.4 dB (schematic; the row asks for the extracted OTA) | slow |
+| OTA1 phase margin | 55 deg | 90.9 deg (schematic) | fast |
+| OTA2 phase margin | 55 deg | 87.6 deg | fast |
+| flash threshold gain (own) | 0.9 to 1.1 | 0.998 to 1.002 | all |
+| flash decision time (own) | 50 ns | 26.7 ns | fast |
+| accuracy, resolution, agreement | model | not built | |
 
 Rows that are not met or not built yet stand in `signoff/pending`, which CI prints. The
 model, the drawn first integrator, the logic's signoff benches and its flow are not built
@@ -62,11 +61,13 @@ and OSDI, Icarus Verilog, Yosys, the IHP SG13G2 kit under PDK_ROOT and `signoff`
 the machine; the script stops with a message where one is missing. CI runs `.ci/run`, which
 does the same with an empty HOME.
 
-One conversion (82 us of the whole circuit, EN to READY) runs on one ngspice thread. With
-the 0.5 ns step limit it takes about 54 minutes of CPU at tt and 125 C and 2450 time points
-per simulated microsecond, against 44.7 minutes and 1238 points for the old deck in the same
-run (doc/notes/newton-divergence.md), so it is still five times over the plan's 10 minutes.
-Each conversion prints its own CPU time (cpu_s). The CI run of b63e42d took 61 minutes.
+One conversion (82 us of the whole circuit, EN to READY) runs on one ngspice thread and
+prints its own CPU time (cpu_s). In that CI run the conversion at tt and 25 C took 3157 s
+(53 minutes) of CPU and 2763 time points per simulated microsecond, and the conversions at
+the other corners and temperatures took 2983 to 3202 s. The 0.5 ns step limit that keeps
+these runs alive costs about a fifth more than the old deck, measured side by side at tt
+and 125 C (doc/notes/newton-divergence.md). A conversion is still five times over the
+plan's 10 minutes, and the whole CI run took 55 minutes against an aim of 30.
 
 ## Sign-off
 

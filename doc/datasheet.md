@@ -62,19 +62,17 @@ kt_bias, `tools/bias_sweep.py --corner tt`, drawn by `tools/plots.py`).
 
 ## Characteristics
 
-The conversion figures are from `signoff sim` runs of the conversion and supply benches in
-the work tree of the commit that brought the 0.5 ns step limit (schematic). The other
-figures are from the run of `.ci/run` on a clean clone of commit b63e42d (`signoff run
-signoff/kaytherm.toml`, schematic), which that change does not touch.
+All figures are from the run of `.ci/run` on a clean clone of commit a30dba3 (`signoff run
+signoff/kaytherm.toml`, schematic).
 
 | characteristic | tt | slow | fast | limit |
 |---|---|---|---|---|
 | untrimmed reading error at -40, 25 and 125 C (tt) | 0.209, 0.032, 0.079 C | | | 2.5 C |
-| reading at the corner's own temperature | 25.032 C at 25 C | -40.208 C at -40 C | 126.540 C at 125 C | |
+| reading at the corner's own temperature | 25.032 C at 25 C | -40.208 C at -40 C | 126.538 C at 125 C | |
 | AVDD current converting | 113.47 uA (92.49 at -40 C, 145.81 at 125 C) | 79.49 uA | 166.79 uA | 140 uA at tt, 25 C |
 | reading shift, AVDD 3.0 to 3.6 V | 0 C (one code at both) | | | 0.5 C |
 | EN to the first conversion, settled | 10.30 us | 10.30 us | 10.30 us | 20 us |
-| output common-mode offset of int1 / int2 after wake-up | 44 / 66 mV | 39 / 62 mV | 47 / 65 mV | |
+| output common-mode offset of int1 / int2 after wake-up | 44 / 66 mV | 39 / 62 mV | 47 / 66 mV | |
 | reference current within 1 % after EN | 1.72 us | 1.86 us | 1.52 us | 10 us |
 | AVDD current, EN low | 0.001 uA | 0.0002 uA | 0.053 uA | 2 uA |
 | DVDD current, EN low | 0.020 uA | 0.008 uA | 1.40 uA | reported |
