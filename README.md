@@ -66,7 +66,7 @@ prints its own CPU time (cpu_s). In that CI run the conversion at tt and 25 C to
 (53 minutes) of CPU and 2763 time points per simulated microsecond, and the conversions at
 the other corners and temperatures took 2983 to 3202 s. The 0.5 ns step limit that keeps
 these runs alive costs about a fifth more than the old deck, measured side by side at tt
-and 125 C (doc/notes/newton-divergence.md). A conversion is still five times over the
+and 125 C in a work-tree run of the schematic (doc/notes/newton-divergence.md). A conversion is still five times over the
 plan's 10 minutes, and the whole CI run took 55 minutes against an aim of 30.
 
 ## Sign-off

@@ -38,7 +38,7 @@ lost, and before the first result.
 
 | event | clock cycles | time at 1 MHz |
 |---|---|---|
-| EN to the first integration cycle | set by bias_ok, 2 synchroniser and 6 wake cycles | 10.3 us at every corner (CI run, wakeup bench) |
+| EN to the first integration cycle | set by bias_ok, 2 synchroniser and 6 wake cycles | 10.3 us at every corner (clean-clone CI run of a30dba3, wakeup bench, schematic) |
 | one conversion | 65 | 65 us |
 | end of the 64th integration cycle to READY high | 3 | 3 us |
 

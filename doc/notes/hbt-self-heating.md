@@ -35,8 +35,8 @@ Attempts:
 Kept: selft=0 on every npn13G2 in kt_bias and the 5 pF caps on VBE1 and VBE8. The trtol of 1
 was later given up for xtrtol=7 with a 0.5 ns step limit (see below).
 
-Later CI runs of that netlist still stopped, with itl4 back at its default: the tt conversion at -40 C at 31.5 us and the
-supply bench's 3.6 V conversion at 34.5 us, on the core HBT xq1c and with no NaN reported,
+Later CI runs of that netlist still stopped, with itl4 back at its default: the tt
+conversion at -40 C at 31.5 us and the supply bench's 3.6 V conversion at 34.5 us, on the core HBT xq1c and with no NaN reported,
 the fast conversion at 56.5 us and both tt conversions at 25 C at 72.5 us on a node of the
 clock gate in kt_phases (xphases.gs). The device named there turned out to be a bystander.
 The cause is a Newton solve that diverges when a step spans the snap of a latch or an
