@@ -10,7 +10,7 @@ YOSYS := yosys
 SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test test-own test-rtl signoff synth conversion flash tables
+.PHONY: all rtl gds test test-own test-rtl signoff synth conversion flash tables
 
 all: rtl
 
@@ -34,6 +34,12 @@ $(RTL_BUILD)/kt_cosim_model.sp: Makefile | $(RTL_BUILD)
 $(RTL_BUILD):
 	mkdir -p $@
 
+# LAYOUT
+# Always redrawn, so that a fault patched into the script reaches the GDS.
+gds: | $(PYTHON)
+	mkdir -p $(BUILD)/gds
+	$(PYTHON) tools/layout_ota1.py --out $(BUILD)/gds/kt_ota1.gds
+
 # TESTS AND SIGN-OFF
 test: test-own signoff
 
@@ -42,7 +48,7 @@ test-own: rtl $(PYTHON)
 
 test-rtl: test-own
 
-signoff: rtl $(PYTHON)
+signoff: rtl gds $(PYTHON)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	    PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) run $$config || status=1; \

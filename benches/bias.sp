@@ -3,8 +3,10 @@ kt_bias start-up from an enable step
 
 * SUPPLIES AND ENABLE
 vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-ven en_src 0 pulse(0 {dvdd} 1u 5n 5n 1 2)
+* Only the second run reaches the DVDD collapse at 35 us, EN low at 58 us and the slow DVDD
+* ramp from 60 us.
+vdvdd dvdd 0 pwl(0 {dvdd} 35u {dvdd} 36u 0 60u 0 340u 1.4)
+ven en_src 0 pwl(0 0 1u 0 1.005u {dvdd} 58u {dvdd} 58.005u 0)
 ren en_src en 1k
 
 * LOADS
@@ -28,10 +30,13 @@ cl8 vbe8 0 2p
 clcm vcm 0 1p
 clok ok 0 10f
 
-xdut avdd dvdd 0 en vbe1 vbe8 vcm o1 o2 c1 c2 c3 c4 c5 c6 c7 enh ok kt_bias
+xdut avdd dvdd 0 en vbe1 vbe8 vcm o1 o2 c1 c2 c3 c4 c5 c6 c7 enh ok dvok kt_bias
 
 .control
 tran 10n 30u
+meas tran off_a avg i(vavdd) from=0.5u to=0.9u
+let off_na = -off_a*1e9
+echo "off_na = $&off_na"
 let iref = i(vm1)
 let final = iref[length(iref)-1]
 meas tran ten when v(en)={dvdd/2} rise=1
@@ -51,5 +56,17 @@ if tok > ten
 end
 let iref_ua = final*1e6
 echo "iref_ua = $&iref_ua"
+
+* DVDD COLLAPSE WITH EN HIGH
+* EN stays driven high, the harder case for the shifter. The current is taken 20 us after DVDD
+* has gone, and the threshold as DVDD comes back at 5 mV/us.
+tran 50n 340u
+meas tran iavdd avg i(vavdd) from=56u to=58u
+meas tran collapse_dvok_v find v(dvok) at=56u
+let collapse_ua = -iavdd*1e6
+echo "collapse_ua = $&collapse_ua"
+echo "collapse_dvok_v = $&collapse_dvok_v"
+meas tran dvok_on_v find v(dvdd) when v(dvok)=1.5 rise=1
+
 .endc
 .end

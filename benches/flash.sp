@@ -65,7 +65,7 @@ let tfirst = 0.5e-6
 let tclock = 1e-6
 let tmove = 100e-9                       $ U2 moves while the latch holds
 let tread = 950e-9                       $ decision read just before the next edge
-let resolution = 1e-3                    $ final bracket width
+let resolution = 4e-3                    $ final bracket width, 0.03 bin
 let overdrive = 5e-3
 let j = vector(8) - 4
 let lo = vector(8)
@@ -87,17 +87,16 @@ let edge = resolution/4
 let gain_min = 10
 let gain_max = 0
 let offset = 0
+let error_max = 0
 let delay_max = 0
 let delays = 0
 
 * SEARCH WINDOWS
-* 15 % of the expected threshold, at least 25 mV, on either side
+* One bin on either side of the expected threshold, so that a threshold that misses the
+* half-bin target is still measured
 foreach k 1 2 3 4 5 6 7
   let expected = j[$k]*vqnom/8
-  let window = abs(expected)*0.15
-  if window < 25e-3
-    let window = 25e-3
-  end
+  let window = vqnom/8
   let lo[$k] = expected - window
   let hi[$k] = expected + window
   let lo0[$k] = lo[$k]
@@ -194,6 +193,10 @@ foreach k 1 2 3 4 5 6 7
         echo "comparator $k: threshold above its window, over $&trip_mv mV"
       else
         let found[$k] = 1
+        let error = abs(trip[$k] - j[$k]*vq/8)/(vq/8)
+        if error > error_max
+          let error_max = error
+        end
         if j[$k] = 0
           let offset = trip[$k]
           echo "comparator $k: threshold $&trip_mv mV"
@@ -294,6 +297,7 @@ if failed = 0
   echo "gain_min = $&gain_min"
   echo "gain_max = $&gain_max"
   echo "offset_mv = $&offset_mv"
+  echo "threshold_error_bins = $&error_max"
 end
 if delays = 7
   echo "decision_ns = $&delay_max"

@@ -26,7 +26,7 @@ vc4 c4 0 pulse(0 {dvdd} 520n 2n 2n 998n 2u)
 xlogic dvdd 0 clk en bias_ok dvdd dvdd dvdd c4 0 0 0
 + dvdd dvdd 0 dvdd dvdd 0 dvdd dvdd dvdd dvdd
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13
-+ ready run rst pre vz fl kt_logic
++ ready run rst pre vz fl chop kt_logic
 
 .control
 save clk ready run code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 dvdd

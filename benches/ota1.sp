@@ -1,14 +1,21 @@
 kt_ota1 loop gain in its integration network
 .option num_threads=1
+.include spice/kt_bias.sp
 
 * SUPPLIES AND REFERENCES
-* Bias block output at the three signoff corners (PTAT over rppd).
-.param ibias_nom = {vdd < 3.15 ? 3.75u : (vdd > 3.45 ? 7u : 5u)}
 vavdd avdd 0 {vdd}
-vvcm vcm_src 0 1.3
-rvcm vcm_src vcm 10k
-cvcm vcm 0 10p
+vdvdd dvdd 0 {dvdd}
 vref ref 0 1.1
+
+* BIAS LOADS
+* kt_ota2's reference diode on IBO2, a comparator's two diodes on each IBCk
+.subckt ota2_ref AVDD IBIAS
+xm IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=24u l=2u ng=1 as=9.12p ad=9.12p ps=48.8u pd=48.8u
+.ends ota2_ref
+.subckt comp_ref AVDD IBIAS
+xm1 IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xm2 IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+.ends comp_ref
 
 * INTEGRATION NETWORK HALF
 * The loop opens at the OTA input. vinj is a series voltage injection and iinj a
@@ -56,10 +63,22 @@ cw_out out 0 50f
 .ends int1_half
 
 * OTA IN ITS LOOP
-.subckt int1_loop avdd vcm ref params: vi=0 ii=0
+* Each copy has its own kt_bias, so both copies sit at the same operating point.
+.subckt int1_loop avdd dvdd ref params: vi=0 ii=0
+xbias avdd dvdd 0 dvdd vbe1 vbe8 vcm ibo1 ibo2 ibc1 ibc2 ibc3 ibc4 ibc5 ibc6 ibc7 enh bias_ok
++ dvok kt_bias
+vib ibias ibo1 0
 xdut avdd 0 inp inn outp outn cmfb vcmb ibias kt_ota1
-ibias ibias 0 {ibias_nom}
-rbias ibias 0 10meg
+xl2 avdd ibo2 ota2_ref
+xlc1 avdd ibc1 comp_ref
+xlc2 avdd ibc2 comp_ref
+xlc3 avdd ibc3 comp_ref
+xlc4 avdd ibc4 comp_ref
+xlc5 avdd ibc5 comp_ref
+xlc6 avdd ibc6 comp_ref
+xlc7 avdd ibc7 comp_ref
+cl1 vbe1 0 2p
+cl8 vbe8 0 2p
 xhalfp outp sump inn vcm ref cmfb int1_half vi={vi} ii={ii} ph=0
 xhalfn outn sumn inp vcm ref cmfb int1_half vi={vi} ii={ii} ph=180
 
@@ -71,10 +90,23 @@ bcm cmdc 0 v = v(ocm) - v(vcm) + v(vcmb)
 rcm cmdc cmfb 10g
 .ends int1_loop
 
-xvolt avdd vcm ref int1_loop vi=0.5 ii=0
-xcurr avdd vcm ref int1_loop vi=0 ii=0.5
+xvolt avdd dvdd ref int1_loop vi=0.5 ii=0
+xcurr avdd dvdd ref int1_loop vi=0 ii=0.5
 
 .control
+* BIAS AT THE OPERATING POINT
+op
+let ibias_ua = i(v.xvolt.vib) * 1e6
+let vcm_v = v(xvolt.vcm)
+echo "ibias_ua = $&ibias_ua"
+echo "vcm_v = $&vcm_v"
+set started = 0
+if ibias_ua > 2
+  if vcm_v > 0.8
+    set started = 1
+  end
+end
+
 ac dec 40 1 1g
 
 * LOOP GAIN
@@ -110,12 +142,15 @@ while k < n
   let k = k + 1
 end
 
+* The loop figures stand only on a started bias.
 let dcgain = gaindb[0]
-if dcgain > 0
-  echo "dc_gain_db = $&dcgain"
-end
-if found = 1
-  echo "pm_deg = $&pm"
+if $started = 1
+  if dcgain > 0
+    echo "dc_gain_db = $&dcgain"
+  end
+  if found = 1
+    echo "pm_deg = $&pm"
+  end
 end
 .endc
 .end

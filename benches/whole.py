@@ -27,8 +27,8 @@ DECK = """kaytherm whole circuit
 * SUPPLIES
 * Both ramp up from zero with every node, because the operating point with the sensing
 * pair at zero current does not converge (the run starts with uic).
-vavdd avdd 0 pwl(0 0 100n {{avdd_bench}})
-vdvdd dvdd 0 pwl(0 0 100n {{dvdd}})
+vavdd avdd 0 {avdd_wave}
+vdvdd dvdd 0 {dvdd_wave}
 
 * CLOCK, ENABLE AND REFERENCE
 * 1 MHz with 2 ns edges through 100 Ohm; EN through 1 kOhm; VREFQ from a 1 kOhm bench source
@@ -74,8 +74,13 @@ def corner_name():
 EN_RISE = 0.2e-6
 
 
-def build(folder, stop_us, avdd=None, offset=0, initial="", enable=True):
-    """Write the deck into folder; return its path and the die temperature."""
+def build(folder, stop_us, avdd=None, offset=0, initial="", enable=True,
+          avdd_wave=None, dvdd_wave=None, enable_wave=None):
+    """Write the deck into folder; return its path, the die temperature and AVDD.
+
+    The waves are ngspice source values (for example a pwl) that replace the standard
+    supply ramps and EN step; they may use the parameters avdd_bench and dvdd.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner = corner_name()
@@ -101,7 +106,9 @@ def build(folder, stop_us, avdd=None, offset=0, initial="", enable=True):
         levels="\n".join(f".include {ROOT / 'spice' / name}.sp" for name in LEVELS),
         avdd=avdd if avdd is not None else "{vdd}",
         vrefq=VREFQ,
-        enable=f"pwl(0 0 {EN_RISE} 0 {EN_RISE + 5e-9} {{dvdd}})" if enable else "0",
+        avdd_wave=avdd_wave or "pwl(0 0 100n {avdd_bench})",
+        dvdd_wave=dvdd_wave or "pwl(0 0 100n {dvdd})",
+        enable=enable_wave or (f"pwl(0 0 {EN_RISE} 0 {EN_RISE + 5e-9} {{dvdd}})" if enable else "0"),
         offset=" ".join("dvdd" if bit else "0" for bit in bits),
         codes=" ".join(CODE_NETS),
         loads="\n".join(f"cl_{net} {net} 0 50f" for net in CODE_NETS + ["ready"]),

@@ -117,6 +117,13 @@ named, and its rows stand in ``signoff/pending``.
 Second review
 -------------
 
+The first whole-circuit netlists were read block by block, the block benches were rerun at
+slow and fast with the kit's mismatch models for 20 seeds where matching matters, the
+decimator was run against an independent bit-true model of the loop, and one whole
+conversion was rerun at tt and 25 C. The READY and CODE handshake of those netlists (the
+old CODE holds for one cycle with READY low, then the new word, then READY rises) differs
+from the first plan and is now the plan. ``tests/test_rtl.py`` checks it on every edge.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -127,23 +134,108 @@ Second review
      - Fix
      - Covered by
    * - 15
-     - CODE went from the old word to zero as READY fell and from zero to the new word as
-       READY rose, so a reader on another clock could see READY high with bits of the
-       new word still zero.
-     - medium
-     - While EN is high the old CODE holds for one cycle after READY falls, the new CODE
-       follows, and READY rises one cycle later. CODE is zeroed only by EN low, the loss
-       of bias_ok, or before the first result.
-     - ``tests/test_rtl.py`` READY/CODE timing test.
-   * - 16
      - The whole-circuit transient stopped with "timestep too small" at tt and -40 C
        (31.5 us), tt and 25 C (72.5 us), at the fast corner (56.5 us) and in the 3.6 V
-       supply run (34.5 us), so the reading row could not be measured at two of its three
-       temperatures.
+       supply run (34.5 us). A conversion cost 45 to 53 minutes of CPU against 10.
      - high
      - Numerical: a step that spans the snap of a latch or an inverter sends Newton off to
        hundreds of volts, where PSP103 returns NaN and every retry stays NaN. The
        whole-circuit deck limits the step to 0.5 ns and sets xtrtol=7
-       (doc/notes/newton-divergence.md). The circuit is unchanged.
+       (doc/notes/newton-divergence.md). The circuit is unchanged. The CPU time is not
+       cured: four deck settings were tried on whole conversions (doc/notes/conversion-speed.md).
      - Reading row at -40, 25 and 125 C and the conversions at slow and fast in
-       ``signoff run``; CPU time of one conversion in the README.
+       ``signoff run``; the CPU time of the first cut and of the present netlist side by
+       side in the README. The 10-minute goal is open.
+   * - 16
+     - OTA1's input offset enters every cycle as 2 Vos at U1, about 3 C of reading per mV.
+       Over 20 seeds sigma(Vos) was 2.35 mV, three seeds beyond the OFFSET range.
+     - high
+     - OTA1 is chopped: choppers at its inputs and outputs in kt_sc1, Cint1 and the CMFB
+       caps outside them, the state from kt_digital in the sequence + - - + from the first
+       integration cycle of every conversion.
+     - Own rows offset_residual and offset_static (benches/offset.sp at -40, 25 and 125 C;
+       the 20 mismatch seeds are not in CI yet, see ``signoff/pending``);
+       ``tests/test_rtl.py`` checks the chopper sequence; the reading rows.
+   * - 17
+     - DVDD collapsing while EN is high left the EN shifter on, and kt_bias drew 65 uA at
+       ff, 3.6 V and 125 C, 25 us after DVDD fell.
+     - high
+     - A DVDD-present detector in kt_bias (output DVOK) forces the EN shifter and every
+       shifter of kt_phases off.
+     - Own row dvdd_collapse (benches/dvdd_collapse.py); powerdown row;
+       doc/notes/dvdd-detector.md.
+   * - 18
+     - With mismatch the flash thresholds at slow were 25 to 61 mV off, and one comparator
+       made no decision within 400 ns at 5 mV overdrive.
+     - medium
+     - Every threshold within half a bin (68 mV) over the seeds. The diode-loaded preamp
+       stays unless a seed misses.
+     - Own rows flash_threshold_error and flash_decision (benches/flash.sp). With 20 seeds
+       at slow, run by hand, the thresholds missed (up to 0.51 bin, and comparator 1 made
+       no decision at 5 mV in several seeds), so the preamp does not stay as it is. The
+       seeded rows are not in CI yet (``signoff/pending``).
+   * - 19
+     - The DVDD leakage and the masked resolution were locked as goals, which signoff cannot
+       see.
+     - medium
+     - Both are stretch rows of the lock (powerdown_dvdd, resolution_masked).
+     - powerdown_dvdd is printed by ``signoff run``; resolution_masked waits for the model.
+   * - 20
+     - OFFSET is read on the edge that writes CODE, so a word changed at the conversion
+       boundary lands on the previous result.
+     - low
+     - OFFSET is static while EN is high (finding 26).
+     - doc/datasheet.md. The logic bench case that changes OFFSET at the boundary is not
+       built yet.
+   * - 21
+     - The OTA benches biased each OTA from an ideal source and held VCM at 1.3 V.
+     - low
+     - Both OTA benches take IBIAS and VCM from kt_bias.
+     - ota1_gain, ota1_phase_margin and ota2_phase_margin rows (benches/ota1.sp,
+       benches/ota2.sp); the kt_int1 rows on the extracted OTA.
+   * - 22
+     - kt_bias's mirrors are not cascoded, an estimated -0.23 C reading shift from 3.0 to
+       3.6 V.
+     - low
+     - Measured by the supply row, cascoded if it misses.
+     - supply_shift row: 0 C in the CI run of a30dba3 (both supplies gave the same code).
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - A preamp gain of 3 needs MOhm loads, which slow the decision far past 50 ns or cost
+       110 to 140 uA.
+     - high
+     - Dropped; the thresholds are held within half a bin over the seeds instead.
+     - Own rows flash_threshold_error and flash_decision.
+   * - 24
+     - Toggling the chopper once a cycle leaves 1/64 of the offset, and a swap on the edge
+       that opens P2 can land while the sampling caps are still connected.
+     - medium
+     - The sequence + - - +, latched in kt_phases while phi1 is high.
+     - Own rows offset_residual and offset_static; ``tests/test_rtl.py`` chopper sequence.
+   * - 25
+     - DVDD arriving with EN already high never clears kt_digital, so READY can stand over
+       a random CODE.
+     - high
+     - kt_digital is held in reset asynchronously while EN or bias_ok is low, and kt_bias
+       is held off until DVDD is present.
+     - ``tests/test_rtl.py`` reset test that starts with every flop unknown and EN high
+       (it finds 71 unknown output bits on the logic without the fix); own rows
+       mode_nodvdd_ready and mode_nodvdd_current.
+   * - 26
+     - A reader with a two-flop synchroniser on READY can still read a torn word.
+     - medium
+     - The reader's rule: sample READY and CODE on the same edge and keep CODE only if
+       READY was high. OFFSET is static while EN is high.
+     - doc/datasheet.md; the READY/CODE timing test of ``tests/test_rtl.py``.

@@ -5,7 +5,7 @@
 // leftmost bit, so both ports count upwards to keep element k on bit k.
 module kt_cosim (
     input  logic [0:19] inputs,    // clk en bias_ok comp[0:6] offset[0:9]
-    output logic [0:19] outputs    // code[0:13] ready run rst pre vz fl
+    output logic [0:20] outputs    // code[0:13] ready run rst pre vz fl chop
 );
 
     logic [6:0]  comp;
@@ -33,7 +33,8 @@ module kt_cosim (
         .rst     (outputs[16]),
         .pre     (outputs[17]),
         .vz      (outputs[18]),
-        .fl      (outputs[19])
+        .fl      (outputs[19]),
+        .chop    (outputs[20])
     );
 
 endmodule

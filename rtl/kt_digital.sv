@@ -13,23 +13,23 @@ module kt_digital (
     output logic        rst,
     output logic        pre,
     output logic        vz,
-    output logic        fl
+    output logic        fl,
+    output logic        chop      // OTA1 chopper, 1 = crossed
 );
 
     localparam int WAKE = 6;
     localparam int CODE_MAX = 16383;
 
-    // RESET AND BIAS SYNCHRONISERS
-    logic en_meta, reset_n;
-    logic bias_meta, bias_ok_s;
+    // RESET SYNCHRONISER
+    // The logic is held in reset while EN or bias_ok is low, so it also starts clean when
+    // DVDD arrives with EN already high (bias_ok is low until the reference has started).
+    logic hold_n, reset_meta, reset_n;
 
-    always_ff @(posedge clk or negedge en)
-        if (!en) {reset_n, en_meta} <= 2'b00;
-        else     {reset_n, en_meta} <= {en_meta, 1'b1};
+    assign hold_n = en && bias_ok;
 
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) {bias_ok_s, bias_meta} <= 2'b00;
-        else          {bias_ok_s, bias_meta} <= {bias_meta, bias_ok};
+    always_ff @(posedge clk or negedge hold_n)
+        if (!hold_n) {reset_n, reset_meta} <= 2'b00;
+        else         {reset_n, reset_meta} <= {reset_meta, 1'b1};
 
     // COMPARATOR SAMPLES
     // The analog decides on the rising edge, so its bits are taken half a cycle later.
@@ -51,6 +51,11 @@ module kt_digital (
     wire resetting   = run && rst && wake == WAKE;
     wire starting    = resetting || (run && wake == WAKE - 1);
 
+    // CHOPPER
+    // Integration cycle k runs with the state set on the edge that starts it, in the
+    // sequence + - - + from k = 0, so a constant offset of OTA1 cancels in the CoI sums.
+    wire [5:0] cycle_next = integrating ? cycle + 6'd1 : '0;
+
     // RESULT
     function automatic logic [2:0] count_ones(input logic [6:0] bits);
         count_ones = '0;
@@ -65,7 +70,7 @@ module kt_digital (
     // SEQUENCE
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            {run, rst, pre, vz, fl} <= '0;
+            {run, rst, pre, vz, fl, chop} <= '0;
             wake    <= '0;
             cycle   <= '0;
             sum     <= '0;
@@ -75,52 +80,38 @@ module kt_digital (
             ready   <= 1'b0;
             code    <= '0;
         end else begin
-            // Code is cleared a cycle after run falls, so it never moves on the edge that drops ready.
-            if (!run)
-                code <= '0;
-            else if (publish[0] && bias_ok_s)
+            if (publish[0])
                 code <= result;
 
-            if (!bias_ok_s) begin
-                {run, rst, pre, vz, fl} <= 5'b01000;
-                wake    <= '0;
-                cycle   <= '0;
-                sum     <= '0;
-                sum2    <= '0;
-                publish <= '0;
-                ready   <= 1'b0;
-            end else begin
-                run <= 1'b1;
-                pre <= !run;
-                rst <= !(starting || (integrating && cycle != 6'd63));
-                vz  <= starting;
-                fl  <= integrating && cycle == 6'd62;
+            run <= 1'b1;
+            pre <= !run;
+            rst <= !(starting || (integrating && cycle != 6'd63));
+            vz  <= starting;
+            fl  <= integrating && cycle == 6'd62;
 
-                if (!run)
-                    wake <= '0;
-                else if (wake != WAKE)
-                    wake <= wake + 3'd1;
+            if (run && wake != WAKE)
+                wake <= wake + 3'd1;
 
-                cycle <= integrating ? cycle + 6'd1 : '0;
+            cycle <= cycle_next;
+            chop  <= cycle_next[1] ^ cycle_next[0];
 
-                // The cycle that ends I0 clears the sums; the loop bit is 0 there anyway.
-                if (integrating && cycle == 0) begin
-                    sum  <= '0;
-                    sum2 <= '0;
-                end else if (integrating) begin
-                    sum2 <= sum2 + 11'(sum);
-                    sum  <= sum + 6'(comp_s[3]);
-                end
-
-                if (resetting)
-                    ones <= count_ones(comp_s);
-
-                publish <= {publish[0], resetting};
-                if (publish[1])
-                    ready <= 1'b1;
-                else if (resetting)
-                    ready <= 1'b0;
+            // The cycle that ends I0 clears the sums; the loop bit is 0 there anyway.
+            if (integrating && cycle == 0) begin
+                sum  <= '0;
+                sum2 <= '0;
+            end else if (integrating) begin
+                sum2 <= sum2 + 11'(sum);
+                sum  <= sum + 6'(comp_s[3]);
             end
+
+            if (resetting)
+                ones <= count_ones(comp_s);
+
+            publish <= {publish[0], resetting};
+            if (publish[1])
+                ready <= 1'b1;
+            else if (resetting)
+                ready <= 1'b0;
         end
 
 endmodule

@@ -1,16 +1,60 @@
 .subckt kt_bias AVDD DVDD VSS EN VBE1 VBE8 VCM IBO1 IBO2 IBC1 IBC2 IBC3 IBC4 IBC5 IBC6 IBC7 ENH BIAS_OK
++ DVOK
+
+* DVDD-PRESENT DETECTOR
+* A weak PMOS stack pulls dsense up against an NMOS whose gate is DVDD, so DVOK rises between
+* 0.66 V (fast) and 0.84 V (slow) of DVDD. It runs while powered down, so the stack carries
+* well under 0.1 uA. The stack's gate is DVDD, not VSS: it then pulls harder once DVDD has
+* gone, and a stack with its gate at VSS released its channel charge over more than 25 us.
+xmdp1 dp1 DVDD AVDD AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u   ; 24 in series at the PCell's longest L: 23 to 56 nA with DVDD present
+xmdp2 dp2 DVDD dp1 AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmdp3 dp3 DVDD dp2 AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmdp4 dp4 DVDD dp3 AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmdp5 dp5 DVDD dp4 AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmdp6 dp6 DVDD dp5 AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmdp7 dp7 DVDD dp6 AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmdp8 dp8 DVDD dp7 AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmdp9 dp9 DVDD dp8 AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmdp10 dp10 DVDD dp9 AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmdp11 dp11 DVDD dp10 AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmdp12 dp12 DVDD dp11 AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmdp13 dp13 DVDD dp12 AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmdp14 dp14 DVDD dp13 AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmdp15 dp15 DVDD dp14 AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmdp16 dp16 DVDD dp15 AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmdp17 dp17 DVDD dp16 AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmdp18 dp18 DVDD dp17 AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmdp19 dp19 DVDD dp18 AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmdp20 dp20 DVDD dp19 AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmdp21 dp21 DVDD dp20 AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmdp22 dp22 DVDD dp21 AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmdp23 dp23 DVDD dp22 AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmdp24 dsense DVDD dp23 AVDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmdn dsense DVDD VSS VSS sg13_hv_nmos w=0.45u l=10u as=0.15p ad=0.15p ps=1.58u pd=1.58u   ; sets the threshold against the stack
+* The stack alone charged dsense 1.5 us behind a fast AVDD ramp, and DVOK rose for that
+* time with DVDD absent, so dsense is coupled to AVDD.
+xcds AVDD dsense cap_cmim w=4u l=4u   ; 25 fF against about 10 fF to VSS
+* three AVDD inverters: long first stage for the slow dsense edge
+xmd1p dok dsense AVDD AVDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; long: limits the crowbar while dsense crosses
+xmd1n dok dsense VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as xmd1p
+xmd2p dvokb dok AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; small, drives three gates
+xmd2n dvokb dok VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; half the PMOS for a mid-rail threshold
+xmd3p DVOK dvokb AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; drives kt_phases' shifter gates
+xmd3n DVOK dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; half the PMOS
 
 * ENABLE LEVEL SHIFTER
 * EN input inverter on DVDD
 xmi1p enb_l EN DVDD DVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; minimum-ish, drives one gate
 xmi1n enb_l EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * cross-coupled pull-ups, input pull-downs
-xml1p enbx enx AVDD AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak against the pull-downs at DVDD 1.08 V
-xml2p enx enbx AVDD AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* With DVDD absent, xmfs cuts both pull-ups and xmff pulls enx low, so the shifter turns off
+* even if it was on, and even with EN still driven high.
+xmfs shs dvokb AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; wide against the weak pull-ups it feeds
+xml1p enbx enx shs AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak against the pull-downs at DVDD 1.08 V
+xml2p enx enbx shs AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xml1n enbx EN VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; strong, driven from 1.08 V at slow
 xml2n enx enb_l VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* Leaks enx low so the shifter settles to off when DVDD is absent.
-xmlk enx VSS VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmff enx dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; pulls enx low once xmfs is off
 cpw enx VSS 20f   ; power-up bias towards off
 * AVDD buffers: ENH, ENBH and the delayed copy for the start-up kick
 xmb1p enbh enx AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -5,7 +5,7 @@
 
 .subckt kt_logic DVDD VSS CLK EN BIAS_OK C1 C2 C3 C4 C5 C6 C7 OFF0 OFF1 OFF2 OFF3 OFF4
 + OFF5 OFF6 OFF7 OFF8 OFF9 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9
-+ CODE10 CODE11 CODE12 CODE13 READY RUN RST PRE VZ FL
++ CODE10 CODE11 CODE12 CODE13 READY RUN RST PRE VZ FL CHOP
 
 * INPUT BUFFERS
 xin_clk clk_b CLK DVDD VSS sg13g2_buf_1
@@ -44,12 +44,12 @@ ain [clk_b en_b bias_ok_b c1_b c2_b c3_b c4_b c5_b c6_b c7_b off0_b off1_b off2_
 alogic [d_clk d_en d_bias_ok d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_off0 d_off1 d_off2 d_off3
 + d_off4 d_off5 d_off6 d_off7 d_off8 d_off9]
 + [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8 d_code9 d_code10
-+ d_code11 d_code12 d_code13 d_ready d_run d_rst d_pre d_vz d_fl] kt_cosim_vvp
++ d_code11 d_code12 d_code13 d_ready d_run d_rst d_pre d_vz d_fl d_chop] kt_cosim_vvp
 
 aout [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8 d_code9 d_code10
-+ d_code11 d_code12 d_code13 d_ready d_run d_rst d_pre d_vz d_fl]
++ d_code11 d_code12 d_code13 d_ready d_run d_rst d_pre d_vz d_fl d_chop]
 + [code0_a code1_a code2_a code3_a code4_a code5_a code6_a code7_a code8_a code9_a code10_a
-+ code11_a code12_a code13_a ready_a run_a rst_a pre_a vz_a fl_a] kt_logic_out
++ code11_a code12_a code13_a ready_a run_a rst_a pre_a vz_a fl_a chop_a] kt_logic_out
 
 * OUTPUT BUFFERS
 xout_code0 CODE0 code0_a DVDD VSS sg13g2_buf_2
@@ -72,4 +72,5 @@ xout_rst RST rst_a DVDD VSS sg13g2_buf_4
 xout_pre PRE pre_a DVDD VSS sg13g2_buf_4
 xout_vz VZ vz_a DVDD VSS sg13g2_buf_4
 xout_fl FL fl_a DVDD VSS sg13g2_buf_4
+xout_chop CHOP chop_a DVDD VSS sg13g2_buf_4
 .ends kt_logic

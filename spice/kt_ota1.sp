@@ -31,15 +31,4 @@ xmn_fixp FP VBN VSS VSS sg13_hv_nmos w=9u l=2u ng=1 as=3.42p ad=3.42p ps=18.8u p
 xmn_fixn FN VBN VSS VSS sg13_hv_nmos w=9u l=2u ng=1 as=3.42p ad=3.42p ps=18.8u pd=18.8u   ; matched to xmn_fixp
 xmn_cmp FP CMFB VSS VSS sg13_hv_nmos w=9u l=2u ng=1 as=3.42p ad=3.42p ps=18.8u pd=18.8u   ; other half, moved by CMFB
 xmn_cmn FN CMFB VSS VSS sg13_hv_nmos w=9u l=2u ng=1 as=3.42p ad=3.42p ps=18.8u pd=18.8u   ; matched to xmn_cmp
-
-* WIRE LOADS
-cw_ibias IBIAS VSS 5f
-cw_tail TAIL VSS 2f
-cw_fp FP VSS 3f
-cw_fn FN VSS 3f
-cw_outp OUTP VSS 5f
-cw_outn OUTN VSS 5f
-cw_cmfb CMFB VSS 5f
-cw_vbpc VBPC VSS 3f
-cw_vbnc VBNC VSS 3f
 .ends kt_ota1

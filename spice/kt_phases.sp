@@ -1,4 +1,5 @@
 .subckt kt_phases AVDD DVDD VSS CLK RUN RST PRE VZ FL VH P1 P1B P2 P2B P1D P1DB P2D P2DB SA SB SC SD RSTH RSTHB PREH PREHB CKM CKF
++ CHOP DVOK CS CSB CX CXB
 
 * CLOCK GATE ON DVDD
 xmg1 clkn CLK DVDD DVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; thick oxide at 1.2 V, one shifter input
@@ -7,12 +8,15 @@ xmg3 clkn CLK gs VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xmg4 gs RUN VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * LEVEL SHIFTERS
-xls1 AVDD DVDD VSS clkn ckb ck kt_phases_shift
-xls2 AVDD DVDD VSS RUN run_h runb kt_phases_shift
-xls3 AVDD DVDD VSS RST rst_h rst_hb kt_phases_shift
-xls4 AVDD DVDD VSS PRE pre_h pre_hb kt_phases_shift
-xls5 AVDD DVDD VSS VZ vzh vzhb kt_phases_shift
-xls6 AVDD DVDD VSS FL flh flhb kt_phases_shift
+* DVOK is low while DVDD is absent and then holds every shifter in its off state.
+xidv AVDD VSS DVOK dvokb kt_phases_inv
+xls1 AVDD DVDD VSS clkn ckb ck dvokb kt_phases_shift
+xls2 AVDD DVDD VSS RUN run_h runb dvokb kt_phases_shift
+xls3 AVDD DVDD VSS RST rst_h rst_hb dvokb kt_phases_shift
+xls4 AVDD DVDD VSS PRE pre_h pre_hb dvokb kt_phases_shift
+xls5 AVDD DVDD VSS VZ vzh vzhb dvokb kt_phases_shift
+xls6 AVDD DVDD VSS FL flh flhb dvokb kt_phases_shift
+xls7 AVDD DVDD VSS CHOP chh chhb dvokb kt_phases_shift
 
 * NON-OVERLAP
 * Each phase waits for the delayed copy of the other, so the gap is the RC delay plus two gates.
@@ -43,6 +47,25 @@ xib AVDD VSS nb selb kt_phases_inv
 xid AVDD VSS nd seld kt_phases_inv
 xna AVDD VSS ph1d seld VSS na kt_phases_nor3
 xnc AVDD VSS ph1d selb VSS nc kt_phases_nor3
+
+* CHOPPER
+* CHOP changes on the edge that opens P2, so it is latched while ph1 is high, as the DAC
+* selection is. A set turns off with its NMOS gate first and its PMOS gate only once the NMOS
+* gate is low, because kt_sc1's input switches must open before its output switches. The
+* other set waits for the PMOS gate through a lag of a few ns, so the straight and crossed
+* switches are never on together: that would short U1P to U1N through the output chopper.
+xtc1 chh chm ph1 p1x AVDD VSS kt_phases_tg
+xtc2 chm chq p1x ph1 AVDD VSS kt_phases_tg
+xicm AVDD VSS chm chqb kt_phases_inv
+xicq AVDD VSS chqb chq kt_phases_inv
+xns AVDD VSS chq xon VSS ns kt_phases_nor3
+xnx AVDD VSS chqb son VSS nx kt_phases_nor3
+xlgs AVDD VSS CSB csl kt_phases_lag
+xils AVDD VSS csl son kt_phases_inv
+xlgx AVDD VSS CXB cxl kt_phases_lag
+xilx AVDD VSS cxl xon kt_phases_inv
+xnso AVDD VSS ns CS VSS nso kt_phases_nor3
+xnxo AVDD VSS nx CX VSS nxo kt_phases_nor3
 
 * FLASH STROBE
 * fl is latched while p2 is high, so the strobe cannot race the logic's update at the rising edge.
@@ -76,6 +99,14 @@ xop AVDD VSS pre_hb PREH kt_phases_drv
 xopb AVDD VSS pre_h PREHB kt_phases_drv
 xocm AVDD VSS o1 CKM kt_phases_drv
 xocf AVDD VSS nf CKF kt_phases_drv
+xocsa AVDD VSS ns ocs kt_phases_inv
+xocs AVDD VSS ocs CS kt_phases_drv
+xocsc AVDD VSS nso ocsb kt_phases_inv
+xocsb AVDD VSS ocsb CSB kt_phases_drv
+xocxa AVDD VSS nx ocx kt_phases_inv
+xocx AVDD VSS ocx CX kt_phases_drv
+xocxc AVDD VSS nxo ocxb kt_phases_inv
+xocxb AVDD VSS ocxb CXB kt_phases_drv
 
 * WIRE LOADS
 cw1 P1 VSS 40f   ; wire load
@@ -88,10 +119,15 @@ cw7 SC VSS 30f   ; wire load
 cw8 SD VSS 30f   ; wire load
 cw9 CKM VSS 30f   ; wire load
 cw10 CKF VSS 30f   ; wire load
+cw11 CS VSS 30f   ; wire load
+cw12 CSB VSS 30f   ; wire load
+cw13 CX VSS 30f   ; wire load
+cw14 CXB VSS 30f   ; wire load
 .ends kt_phases
 
-* DVDD to AVDD shifter. With DVDD absent both pull-downs are off and the leaker settles it to 0.
-.subckt kt_phases_shift AVDD DVDD VSS IN OUT OUTB
+* DVDD to AVDD shifter. With DVDD absent both pull-downs are off and the leaker settles it to 0
+* from power-up. The leaker cannot turn a shifter off that was on when DVDD fell, so OFF does.
+.subckt kt_phases_shift AVDD DVDD VSS IN OUT OUTB OFF
 xmip inb IN DVDD DVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmin inb IN VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmp1 x y AVDD AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak, loses to a 1.08 V pull-down at slow
@@ -99,6 +135,7 @@ xmp2 y x AVDD AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn1 x IN VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmn2 y inb VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmlk y VSS VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; off-state leaker
+xmof y OFF VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; beats xmp2 tenfold
 xmo1p OUT x AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmo1n OUT x VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmo2p OUTB y AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -135,6 +172,14 @@ xmnc Y C VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn A G B VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; moves one gate, size is not critical
 xmp A GB B AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends kt_phases_tg
+
+* Two long inverters, a few ns
+.subckt kt_phases_lag AVDD VSS A Y
+xmp1 ab A AVDD AVDD sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; at L = 2 um the break was 1.3 ns at tt
+xmn1 ab A VSS VSS sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp2 Y ab AVDD AVDD sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn2 Y ab VSS VSS sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends kt_phases_lag
 
 * RC delay, about 11 ns; rppd and MIM spread less over corners than gate delays
 .subckt kt_phases_delay AVDD VSS A Y

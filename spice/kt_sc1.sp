@@ -1,6 +1,6 @@
-.subckt kt_sc1 AVDD VSS VBE1 VBE8 VCM SUMP SUMN OUTP OUTN CMFB VCMB P1 P1B P2 P2B P1D P1DB P2D P2DB SA SB SC SD RSTH RSTHB PREH PREHB
+.subckt kt_sc1 AVDD VSS VBE1 VBE8 VCM OTAP OTAN OTAOP OTAON OUTP OUTN CMFB VCMB P1 P1B P2 P2B P1D P1DB P2D P2DB SA SB SC SD RSTH RSTHB PREH PREHB CS CSB CX CXB
 
-* HALF A (into SUMN, integrates onto OUTP)
+* HALF A (into sumn, integrates onto OUTP)
 * Cu = 2 units samples VBE1, alpha Cu = 14 units samples delta VBE (alpha = 7)
 xcua1 ra lua cap_cmim w=9.07u l=9.07u
 xcua2 ra lua cap_cmim w=9.07u l=9.07u
@@ -26,21 +26,21 @@ xsaa2 laa SD VBE8 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.
 * right plate: VCM while sampling, summing node while integrating
 xsra1 ra P1 VCM VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; opens first, bottom-plate sampling
 xsra2 ra P1B VCM AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsra3 ra P2 SUMN VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsra4 ra P2B SUMN AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsra3 ra P2 sumn VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsra4 ra P2B sumn AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Cint1 = 8 units
-xcia1 SUMN OUTP cap_cmim w=9.07u l=9.07u
-xcia2 SUMN OUTP cap_cmim w=9.07u l=9.07u
-xcia3 SUMN OUTP cap_cmim w=9.07u l=9.07u
-xcia4 SUMN OUTP cap_cmim w=9.07u l=9.07u
-xcia5 SUMN OUTP cap_cmim w=9.07u l=9.07u
-xcia6 SUMN OUTP cap_cmim w=9.07u l=9.07u
-xcia7 SUMN OUTP cap_cmim w=9.07u l=9.07u
-xcia8 SUMN OUTP cap_cmim w=9.07u l=9.07u
-xrsa1 SUMN RSTH OUTP VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrsa2 SUMN RSTHB OUTP AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcia1 sumn OUTP cap_cmim w=9.07u l=9.07u
+xcia2 sumn OUTP cap_cmim w=9.07u l=9.07u
+xcia3 sumn OUTP cap_cmim w=9.07u l=9.07u
+xcia4 sumn OUTP cap_cmim w=9.07u l=9.07u
+xcia5 sumn OUTP cap_cmim w=9.07u l=9.07u
+xcia6 sumn OUTP cap_cmim w=9.07u l=9.07u
+xcia7 sumn OUTP cap_cmim w=9.07u l=9.07u
+xcia8 sumn OUTP cap_cmim w=9.07u l=9.07u
+xrsa1 sumn RSTH OUTP VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsa2 sumn RSTHB OUTP AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* HALF B (into SUMP, integrates onto OUTN), the same caps switched the other way
+* HALF B (into sump, integrates onto OUTN), the same caps switched the other way
 xcub1 rb lub cap_cmim w=9.07u l=9.07u
 xcub2 rb lub cap_cmim w=9.07u l=9.07u
 xcab1 rb lab cap_cmim w=9.07u l=9.07u
@@ -63,18 +63,18 @@ xsab1 lab SC VBE8 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.
 xsab2 lab SD VBE1 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsrb1 rb P1 VCM VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsrb2 rb P1B VCM AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsrb3 rb P2 SUMP VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsrb4 rb P2B SUMP AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcib1 SUMP OUTN cap_cmim w=9.07u l=9.07u
-xcib2 SUMP OUTN cap_cmim w=9.07u l=9.07u
-xcib3 SUMP OUTN cap_cmim w=9.07u l=9.07u
-xcib4 SUMP OUTN cap_cmim w=9.07u l=9.07u
-xcib5 SUMP OUTN cap_cmim w=9.07u l=9.07u
-xcib6 SUMP OUTN cap_cmim w=9.07u l=9.07u
-xcib7 SUMP OUTN cap_cmim w=9.07u l=9.07u
-xcib8 SUMP OUTN cap_cmim w=9.07u l=9.07u
-xrsb1 SUMP RSTH OUTN VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrsb2 SUMP RSTHB OUTN AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsrb3 rb P2 sump VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsrb4 rb P2B sump AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcib1 sump OUTN cap_cmim w=9.07u l=9.07u
+xcib2 sump OUTN cap_cmim w=9.07u l=9.07u
+xcib3 sump OUTN cap_cmim w=9.07u l=9.07u
+xcib4 sump OUTN cap_cmim w=9.07u l=9.07u
+xcib5 sump OUTN cap_cmim w=9.07u l=9.07u
+xcib6 sump OUTN cap_cmim w=9.07u l=9.07u
+xcib7 sump OUTN cap_cmim w=9.07u l=9.07u
+xcib8 sump OUTN cap_cmim w=9.07u l=9.07u
+xrsb1 sump RSTH OUTN VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsb2 sump RSTHB OUTN AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * SC-CMFB
 xccp CMFB OUTP cap_cmim w=5.72u l=5.72u   ; 50 fF
@@ -108,13 +108,39 @@ xmp4 OUTP PREHB VCM AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd
 xmp5 OUTN PREH VCM VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmp6 OUTN PREHB VCM AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* CHOPPERS
+* The straight switches join sump to OTAP, sumn to OTAN, OTAOP to OUTP and OTAON to OUTN, and
+* the crossed ones swap both pairs. They swap in phase one while P2 is open, so Cint1 and the
+* CMFB caps keep the state.
+* An OTA input must leave its summing node while the loop is still closed, or it carries
+* away a gate charge that depends on U1 (0.4 to 0.9 mV of U1 a swap at U1 = 0.2 to 0.6 V).
+* So the input switches are NMOS only and open as CS falls, and kt_phases raises CSB only
+* after that, which holds the output gates until the inputs are off.
+xcip sump CS OTAP VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; summing nodes at most 1.6 V, drives only the input gates
+xcin sumn CS OTAN VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcxp sump CX OTAN VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcxn sumn CX OTAP VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* U1 swings VCM +- 0.65 V and the output switches carry the integration current, so they are wider.
+xcop1 OTAOP CS OUTP VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; about 1.5 kOhm in series with 1 pF of load
+xcop2 OTAOP CSB OUTP AVDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcon1 OTAON CS OUTN VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcon2 OTAON CSB OUTN AVDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcxop1 OTAOP CX OUTN VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcxop2 OTAOP CXB OUTN AVDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcxon1 OTAON CX OUTP VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcxon2 OTAON CXB OUTP AVDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * WIRE LOADS
-cw1 SUMP VSS 20f   ; wire load
-cw2 SUMN VSS 20f   ; wire load
+cw1 sump VSS 20f   ; wire load
+cw2 sumn VSS 20f   ; wire load
 cw3 OUTP VSS 30f   ; wire load
 cw4 OUTN VSS 30f   ; wire load
 cw5 ra VSS 15f   ; wire load
 cw6 rb VSS 15f   ; wire load
 cw7 laa VSS 15f   ; wire load
 cw8 lab VSS 15f   ; wire load
+cw9 OTAP VSS 10f   ; wire load
+cw10 OTAN VSS 10f   ; wire load
+cw11 OTAOP VSS 10f   ; wire load
+cw12 OTAON VSS 10f   ; wire load
 .ends kt_sc1

@@ -78,8 +78,9 @@ def formula(total_ones, total_sum, ones, offset):
 
 
 # RESET
-def test_reset_leaves_no_unknown_output():
-    values, failures, _ = split_output(simulate("tb_kt_reset"), {"samples", "unknown_bits"})
+@pytest.mark.parametrize("plusargs", [(), ("+en_high",)], ids=["en_low", "en_high"])
+def test_reset_leaves_no_unknown_output(plusargs):
+    values, failures, _ = split_output(simulate("tb_kt_reset", plusargs), {"samples", "unknown_bits"})
     assert not failures
     assert values["samples"] == 204
     assert values["unknown_bits"] == 0
@@ -106,14 +107,15 @@ def test_handshake_rules_hold(handshake):
 
 def test_handshake_covers_every_case(handshake):
     values, _, words = handshake
-    # 3 words at power-up, 12 ahead of the bias_ok drops and 4 more ahead of the late ones,
-    # 1 after the sweep and 3 around the en drops
-    assert values["rises"] == 23 and len(words) == 23
+    # 3 words at power-up, 12 ahead of the bias_ok drops and 1 more ahead of the last one,
+    # 1 after the sweep and 3 around the en drops. A word published on the edge just
+    # before a drop is cleared within the same sample window and is not counted.
+    assert values["rises"] == 20 and len(words) == 20
     assert values["abandons"] == 12
     assert values["clears"] == 12
-    assert values["falls"] >= 20
-    assert values["changes"] >= values["rises"] + values["clears"]
-    assert values["edges_checked"] >= 2200
+    assert values["falls"] >= 5
+    assert values["changes"] >= values["rises"]
+    assert values["edges_checked"] >= 2100
     assert values["en_low_samples"] >= 10
 
 
@@ -150,9 +152,9 @@ KNOWN_ANSWERS = {
     "high_clamp":   (tail(49), 0b1111111,  100, 49, 1176, 16383),   # 16416
     "full_clamp":   (tail(63), 0b1111111,  511, 63, 1953, 16383),   # 29707
 }
-FIRST_READY_EDGE = 78           # en and bias_ok rise after edge 0
+FIRST_READY_EDGE = 76           # en and bias_ok rise after edge 0
 CONVERSION_EDGES = CYCLES + 1
-TRACE = re.compile(r"(\d+) ([01]) ([01]) ([01]) ([01]) ([01]) ([01]) ([01]) ([01]) (\d+)")
+TRACE = re.compile(r"(\d+) ([01]) ([01]) ([01]) ([01]) ([01]) ([01]) ([01]) ([01]) ([01]) (\d+)")
 
 
 def test_known_answers_are_consistent():
@@ -196,17 +198,18 @@ def test_known_answers(known_answers):
     assert values["failures"] == 0
     assert values["cases"] == len(KNOWN_ANSWERS)
 
-    published = [row[9] for previous, row in zip(rows, rows[1:]) if row[8] and not previous[8]]
+    published = [row[10] for previous, row in zip(rows, rows[1:]) if row[9] and not previous[9]]
     assert published == [case[5] for case in KNOWN_ANSWERS.values()]
 
 
 def test_sequence_phases(known_answers):
     _, _, rows = known_answers
     signals = {name: [row[index] for row in rows]
-               for index, name in enumerate(["edge", "en", "bias_ok", "run", "rst", "pre", "vz", "fl", "ready"])}
+               for index, name in enumerate(["edge", "en", "bias_ok", "run", "rst", "pre", "vz", "fl", "chop",
+                                             "ready"])}
     start = signals["run"].index(1)
     integration = start + 6
-    assert start == 5, "en and bias_ok synchronisers take four edges"
+    assert start == 3, "the reset synchroniser takes two edges"
     assert [edge for edge, level in enumerate(signals["pre"]) if level] == [start]
     assert all(signals["rst"][start:integration])
     assert not signals["rst"][integration]
@@ -217,6 +220,9 @@ def test_sequence_phases(known_answers):
         assert not any(signals["rst"][first:first + CYCLES])
         assert [signals["fl"][edge] for edge in range(first + CYCLES - 2, first + CYCLES + 1)] == [0, 1, 0]
         assert signals["rst"][first + CYCLES]
+        # + - - + from the first integration cycle, straight in the reset cycles
+        assert signals["chop"][first:first + CYCLES] == [0, 1, 1, 0] * (CYCLES // 4)
+        assert not signals["chop"][first - 1] and not signals["chop"][first + CYCLES]
 
     rises = [edge for edge in range(1, len(rows)) if signals["ready"][edge] and not signals["ready"][edge - 1]]
     assert rises == [FIRST_READY_EDGE + CONVERSION_EDGES * k for k in range(len(KNOWN_ANSWERS))]

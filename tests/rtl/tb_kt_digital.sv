@@ -13,7 +13,7 @@ module tb_kt_digital;
     logic [6:0]  comp;
     logic [9:0]  offset;
     logic [13:0] code;
-    logic        ready, run, rst, pre, vz, fl;
+    logic        ready, run, rst, pre, vz, fl, chop;
 
     kt_digital dut (.*);
 
@@ -162,7 +162,7 @@ module tb_kt_digital;
     always @(negedge en) begin
         expected.delete();
         #1;
-        if ({code, ready, run, rst, pre, vz, fl} !== '0)
+        if ({code, ready, run, rst, pre, vz, fl, chop} !== '0)
             fail("en low did not clear every output at once");
     end
 
@@ -177,12 +177,12 @@ module tb_kt_digital;
 
     // Icarus misreads $isunknown on a concatenation, so the outputs are gathered first.
     always @(negedge clk) begin
-        logic [19:0] outputs;
+        logic [20:0] outputs;
 
         if (edge_count >= 0) begin
-            $fdisplay(trace_file, "%0d %b %b %b %b %b %b %b %b %0d", edge_count, en, bias_ok,
-                      run, rst, pre, vz, fl, ready, code);
-            outputs = {code, ready, run, rst, pre, vz, fl};
+            $fdisplay(trace_file, "%0d %b %b %b %b %b %b %b %b %b %0d", edge_count, en, bias_ok,
+                      run, rst, pre, vz, fl, chop, ready, code);
+            outputs = {code, ready, run, rst, pre, vz, fl, chop};
             if ($isunknown(outputs))
                 fail("unknown output bit");
         end

@@ -15,7 +15,7 @@ module tb_kt_ready;
     logic [6:0]  comp;
     logic [9:0]  offset;
     logic [13:0] code;
-    logic        ready, run, rst, pre, vz, fl;
+    logic        ready, run, rst, pre, vz, fl, chop;
 
     kt_digital dut (.*);
 
@@ -51,7 +51,8 @@ module tb_kt_ready;
 
     // OUTPUT RULES
     // Outputs are sampled on the falling edge, so two successive samples bracket one
-    // rising edge. An en drop between them clears everything at once and is checked apart.
+    // rising edge. An en or bias_ok drop between them clears everything at once and is
+    // checked apart.
     int edges_checked = 0;
     int en_low_samples = 0;
     int rises = 0;
@@ -63,64 +64,55 @@ module tb_kt_ready;
 
     logic [13:0] last_code;
     logic        last_ready, last_run;
-    logic        last_en = 1'b0;
-    logic        en_fell = 1'b0;
+    logic        last_held = 1'b1;
+    logic        held_fell = 1'b0;
     logic        published = 1'b0;  // a word has been flagged since the last start
     logic        pending = 1'b0;    // code left zero before the first word
     int          window_changes = 0;
-    int          bias_low_samples = 0;
+
+    wire held = en !== 1'b1 || bias_ok !== 1'b1;
 
     task automatic fail(input string what);
         failures++;
         $display("FAIL at %0t: %s", $realtime, what);
     endtask
 
-    always @(negedge en) begin
-        en_fell = 1'b1;
+    always @(posedge held) begin
+        held_fell = 1'b1;
+        if (en === 1'b1 && run)
+            abandons++;
+        if (en === 1'b1 && code !== '0)
+            clears++;
         #1;
-        if ({code, ready, run, rst, pre, vz, fl} !== '0)
-            fail("en low did not clear every output at once");
+        if ({code, ready, run, rst, pre, vz, fl, chop} !== '0)
+            fail("en or bias_ok low did not clear every output at once");
     end
 
     // Icarus misreads $isunknown on a concatenation, so the outputs are gathered first.
     always @(negedge clk) begin
-        logic [19:0] outputs;
+        logic [20:0] outputs;
         logic        changed;
 
-        bias_low_samples = bias_ok === 1'b0 ? bias_low_samples + 1 : 0;
-
-        outputs = {code, ready, run, rst, pre, vz, fl};
+        outputs = {code, ready, run, rst, pre, vz, fl, chop};
         if ($isunknown(outputs))
             fail("unknown output bit");
 
-        if (en !== 1'b1) begin
-            en_low_samples++;
+        if (held) begin
+            if (en !== 1'b1)
+                en_low_samples++;
             if (code !== '0 || ready !== 1'b0)
-                fail("code or ready set while en is low");
+                fail("code or ready set while en or bias_ok is low");
             published = 1'b0;
             pending = 1'b0;
             window_changes = 0;
-        end else if (last_en && !en_fell) begin
+        end else if (!last_held && !held_fell) begin
             edges_checked++;
             changed = code !== last_code;
             if (changed)
                 changes++;
 
-            // Bias loss
-            if (last_run && !run) begin
-                abandons++;
-                if (ready)
-                    fail("ready still high on the edge that dropped run");
-            end
-            if (!last_run && last_code !== '0) begin
-                clears++;
-                if (code !== '0)
-                    fail("code not cleared the edge after run fell");
-            end
-            if (bias_low_samples >= 4 && (run || ready))
-                fail("run or ready still high three edges after bias_ok fell");
-            if (bias_low_samples >= 5 && code !== '0)
-                fail("code not cleared four edges after bias_ok fell");
+            if (last_run && !run)
+                fail("run fell with en and bias_ok high");
             if (!last_run && run && !pre)
                 fail("run rose without pre");
 
@@ -160,8 +152,8 @@ module tb_kt_ready;
         last_code = code;
         last_ready = ready;
         last_run = run;
-        last_en = en;
-        en_fell = 1'b0;
+        last_held = held;
+        held_fell = 1'b0;
     end
 
     // WATCHDOG

@@ -1,4 +1,4 @@
-// Reset test of kt_digital: no output bit may be unknown once en has been low.
+// Reset test of kt_digital: no output bit may be unknown once en or bias_ok has been low.
 `timescale 1ns / 1ps
 
 module tb_kt_reset;
@@ -11,25 +11,32 @@ module tb_kt_reset;
     logic [6:0]  comp;
     logic [9:0]  offset;
     logic [13:0] code;
-    logic        ready, run, rst, pre, vz, fl;
+    logic        ready, run, rst, pre, vz, fl, chop;
     int          seed = 1;          // fixed for repeatable runs
     int          unknown_bits = 0;
     int          samples = 0;
 
     kt_digital dut (.*);
 
-    // Inputs other than en stay unknown through reset, as they may at power-up.
+    // Inputs other than en stay unknown through reset, as they may at power-up. With
+    // +en_high, DVDD arrives with EN already high and bias_ok still low, as kt_bias
+    // holds it until the reference has started.
     initial begin
-        en = 1'b0;
-        bias_ok = 1'bx;
+        if ($test$plusargs("en_high")) begin
+            en = 1'b1;
+            bias_ok = 1'b0;
+        end else begin
+            en = 1'b0;
+            bias_ok = 1'bx;
+        end
         comp = 'x;
         offset = 'x;
     end
 
     task automatic count_unknowns;
-        logic [19:0] outputs;
-        outputs = {code, ready, run, rst, pre, vz, fl};
-        for (int k = 0; k < 20; k++)
+        logic [20:0] outputs;
+        outputs = {code, ready, run, rst, pre, vz, fl, chop};
+        for (int k = 0; k < 21; k++)
             if ($isunknown(outputs[k]))
                 unknown_bits++;
         samples++;

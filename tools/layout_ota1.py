@@ -1,0 +1,430 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+KLAYOUT_TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
+
+ACTIV = (1, 0)
+PSD = (14, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NWELL = (31, 0)
+THICKOX = (44, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+
+GATE_GAP = 0.45   # active edge to gate strap, leaves 0.27 between a strap and an unstrapped gate end
+STRAP = 0.4       # poly strap height
+WIRE = 0.3        # metal 2 and 3 wire width
+PAD = 0.29        # metal around a 0.19 via
+
+
+# PCELL GENERATION
+# Runs under the kit's KLayout Python, one device a process.
+def write_pcell(kind, params, name, path):
+    import klayout.db as db
+    sys.modules["pya"] = db
+    sys.path.append(str(KLAYOUT_TECH / "python"))
+    sys.path.append(str(KLAYOUT_TECH / "python/pycell4klayout-api/source/python"))
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    variant = layout.create_cell(kind, "SG13_dev", params)
+    if variant is None:
+        sys.exit(f"layout_ota1: no PCell {kind}")
+    top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
+    top.flatten(True)
+    for layer in layout.layer_indexes():
+        shapes = top.shapes(layer)
+        for text in list(shapes.each(db.Shapes.STexts)):
+            shapes.erase(text)
+    options = db.SaveLayoutOptions()
+    options.add_cell(top.cell_index())
+    layout.write(str(path), options)
+
+
+# DEVICES
+class Device:
+    def __init__(self, cell, x, y):
+        active = max(cell.get_polygons(layer=ACTIV[0], datatype=ACTIV[1]), key=lambda p: p.area())
+        (ax0, ay0), (ax1, ay1) = active.bounding_box()
+        self.x0, self.y0, self.x1, self.y1 = x + ax0, y + ay0, x + ax1, y + ay1
+        strips = [p.bounding_box() for p in cell.get_polygons(layer=METAL1[0], datatype=METAL1[1])]
+        self.strips = sorted(x + (a[0] + b[0]) / 2 for a, b in strips)
+        polys = [p.bounding_box() for p in cell.get_polygons(layer=GATPOLY[0], datatype=GATPOLY[1])]
+        self.gates = sorted((x + a[0], x + b[0]) for a, b in polys)
+
+    # strips alternate source and drain from the left
+    @property
+    def sources(self):
+        return self.strips[0::2]
+
+    @property
+    def drains(self):
+        return self.strips[1::2]
+
+
+class Layout:
+    def __init__(self, gdstk, build):
+        self.gdstk = gdstk
+        self.build = build
+        self.library = gdstk.Library("kt_ota1", unit=1e-6, precision=1e-9)
+        self.top = self.library.new_cell("kt_ota1")
+        self.cells = {}
+
+    def pcell(self, kind, w, l, ng):
+        name = f"kt_ota1_{kind}_w{w}_l{l}_ng{ng}".replace(".", "p")
+        if name not in self.cells:
+            path = self.build / f"{name}.gds"
+            params = {"w": f"{w}u", "l": f"{l}u", "ng": ng}
+            python = os.environ.get("PYTHON_EXE", "python3")
+            subprocess.run([python, __file__, "--pcell", kind, json.dumps(params), name, str(path)],
+                           check=True)
+            cell = next(c for c in self.gdstk.read_gds(str(path)).cells if c.name == name)
+            self.library.add(cell)
+            self.cells[name] = cell
+        return self.cells[name]
+
+    def place(self, kind, w, l, ng, x, y):
+        cell = self.pcell(kind, w, l, ng)
+        self.top.add(self.gdstk.Reference(cell, (x, y)))
+        return Device(cell, x, y)
+
+    # SHAPES
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.add(self.gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def hwire(self, layer, xa, xb, y, width=WIRE):
+        self.box(layer, min(xa, xb) - PAD / 2, y - width / 2, max(xa, xb) + PAD / 2, y + width / 2)
+
+    def vwire(self, layer, x, ya, yb, width=WIRE):
+        self.box(layer, x - width / 2, min(ya, yb) - PAD / 2, x + width / 2, max(ya, yb) + PAD / 2)
+
+    def via(self, cut, below, above, x, y):
+        self.box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for layer in (below, above):
+            self.box(layer, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+
+    def via1(self, x, y):
+        self.via(VIA1, METAL1, METAL2, x, y)
+
+    def via2(self, x, y):
+        self.via(VIA2, METAL2, METAL3, x, y)
+
+    def drop(self, x, y, step=0.6):
+        """Metal 3 down to metal 1: via2 at x, via1 a step beside it."""
+        self.via2(x, y)
+        self.via1(x + step, y)
+        self.hwire(METAL2, x, x + step, y)
+
+    def contacts(self, x0, x1, y0, y1):
+        pitch = 0.36
+        count = max(1, int((x1 - x0 - 0.16) / pitch) + 1)
+        start = (x0 + x1) / 2 - (count - 1) * pitch / 2
+        yc = (y0 + y1) / 2
+        for i in range(count):
+            xc = start + i * pitch
+            self.box(CONT, xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+
+    def label(self, layer, name, x, y):
+        self.box(PIN[layer], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.top.add(self.gdstk.Label(name, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+    # GATES AND STRIPS
+    def gate_strap(self, devices, side, metal_from=None, metal_to=None):
+        """Poly strap with contacts across each device's gates, one metal 1 strap over all.
+        side is +1 above the row, -1 below; returns the metal 1 centre line."""
+        if side > 0:
+            edge = max(d.y1 for d in devices) + GATE_GAP
+            y0, y1 = edge, edge + STRAP
+        else:
+            edge = min(d.y0 for d in devices) - GATE_GAP
+            y0, y1 = edge - STRAP, edge
+        for d in devices:
+            end = (d.y1 + 0.18) if side > 0 else (d.y0 - 0.18)
+            for g0, g1 in d.gates:
+                self.box(GATPOLY, g0, min(end, y0), g1, max(end, y1))
+            self.box(GATPOLY, d.gates[0][0], y0, d.gates[-1][1], y1)
+            self.contacts(d.gates[0][0] + 0.07, d.gates[-1][1] - 0.07, y0, y1)
+        xa = min(d.x0 for d in devices) if metal_from is None else metal_from
+        xb = max(d.x1 for d in devices) if metal_to is None else metal_to
+        self.box(METAL1, xa, y0 + 0.05, xb, y1 - 0.05)
+        return (y0 + y1) / 2
+
+    def strip_to(self, x, y_from, y_to):
+        """Extend a 0.16 um source or drain strip in metal 1."""
+        self.box(METAL1, x - 0.08, min(y_from, y_to), x + 0.08, max(y_from, y_to))
+
+    def track(self, xs, y, extra=()):
+        """Metal 2 track over a row: a via1 on every strip in xs, reaching the points in extra."""
+        for x in xs:
+            self.via1(x, y)
+        points = list(xs) + list(extra)
+        self.hwire(METAL2, min(points), max(points), y)
+
+    # TAPS
+    def ntap(self, x0, x1, y0, y1):
+        self.box(ACTIV, x0, y0, x1, y1)
+        self.contacts(x0 + 0.07, x1 - 0.07, y0, y1)
+        self.box(METAL1, x0 - 0.05, y0 - 0.05, x1 + 0.05, y1 + 0.05)
+
+    def ptap(self, x0, x1, y0, y1):
+        self.ntap(x0, x1, y0, y1)
+        self.box(PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+
+
+def draw(layout):
+    L = layout
+    p, n = "pmosHV", "nmosHV"
+
+    # ROW Y POSITIONS
+    y_vss = 0.6          # substrate tap and VSS rail
+    y_n1 = 2.7           # folding sinks, bias diodes
+    y_n2 = 9.6           # NMOS cascodes
+    y_p3 = 16.2          # input pair in its own well
+    y_p2 = 28.9          # PMOS cascodes
+    y_avdd = 37.15       # well tap and AVDD rail
+    y_p1 = 38.5          # IBIAS mirror
+
+    # Actives sit 1.2 um apart, and the pair, the sinks and the cascodes are mirrored
+    # about the tail's centre (x = 19.81), so the drops between rows run straight.
+
+    # P1: IBIAS MIRROR, GATES ON IBIAS
+    mp_bn = L.place(p, 6, 2, 1, 0.0, y_p1)
+    mp_srcp = L.place(p, 30, 2, 3, 3.88, y_p1)
+    mp_tail = L.place(p, 60, 2, 6, 12.52, y_p1)
+    mp_srcn = L.place(p, 30, 2, 3, 28.30, y_p1)
+    mp_ref = L.place(p, 24, 2, 3, 36.94, y_p1)
+    mp_bnc = L.place(p, 6, 2, 1, 45.58, y_p1)
+    mp_cmb = L.place(p, 6, 2, 1, 49.46, y_p1)
+    p1 = [mp_bn, mp_srcp, mp_tail, mp_srcn, mp_ref, mp_bnc, mp_cmb]
+
+    # P2: PMOS CASCODES, GATES ON VBPC
+    mp_casp = L.place(p, 14, 1, 2, 6.0, y_p2)
+    mp_bpx = L.place(p, 1, 3, 1, 14.5, y_p2)
+    mp_bpc = L.place(p, 2.8, 1, 1, 19.4, y_p2)
+    mp_casn = L.place(p, 14, 1, 2, 30.56, y_p2)
+    p2 = [mp_casp, mp_bpx, mp_bpc, mp_casn]
+
+    # P3: INPUT PAIR, COMMON CENTROID A B B A (A = xmp_inp)
+    mp_inp_a = L.place(p, 15, 1, 2, 11.89, y_p3)
+    mp_inn_a = L.place(p, 15, 1, 2, 16.15, y_p3)
+    mp_inn_b = L.place(p, 15, 1, 2, 20.41, y_p3)
+    mp_inp_b = L.place(p, 15, 1, 2, 24.67, y_p3)
+    p3 = [mp_inp_a, mp_inn_a, mp_inn_b, mp_inp_b]
+
+    # N2: NMOS CASCODES, GATES ON VBNC
+    mn_casp = L.place(n, 7, 1, 2, 6.0, y_n2)
+    mn_casn = L.place(n, 7, 1, 2, 30.56, y_n2)
+    mn_bnx = L.place(n, 0.5, 4.5, 1, 40.1, y_n2)
+    mn_bnc = L.place(n, 1.4, 1, 1, 46.5, y_n2)
+    n2 = [mn_casp, mn_casn, mn_bnx, mn_bnc]
+
+    # N1: FOLDING SINKS, COMMON CENTROID fixp fixn cmp cmn cmn cmp fixn fixp
+    order = ["fixp", "fixn", "cmp", "cmn", "cmn", "cmp", "fixn", "fixp"]
+    sinks = [L.place(n, 4.5, 2, 1, 4.89 + 3.88 * k, y_n1) for k in range(len(order))]
+    fix = [d for d, o in zip(sinks, order) if o.startswith("fix")]
+    cm = [d for d, o in zip(sinks, order) if o.startswith("cm")]
+    fp = [d for d, o in zip(sinks, order) if o.endswith("p")]
+    fn = [d for d, o in zip(sinks, order) if o.endswith("n")]
+    mn_bn = L.place(n, 1.8, 2, 1, 35.93, y_n1)
+    mn_bpc = L.place(n, 1.8, 2, 1, 39.81, y_n1)
+    mn_cmb = L.place(n, 1.8, 2, 1, 49.46, y_n1)
+    n1 = sinks + [mn_bn, mn_bpc, mn_cmb]
+
+    # WELLS AND THICK OXIDE
+    left = min(d.x0 for d in p1 + n1) - 0.62
+    right = max(d.x1 for d in p1 + n1) + 0.62
+    for row in (p1, p2, p3, n2, n1):
+        L.box(THICKOX, min(d.x0 for d in row) - 0.62, min(d.y0 for d in row) - 0.62,
+              max(d.x1 for d in row) + 0.62, max(d.y1 for d in row) + 0.62)
+    L.box(NWELL, left, y_p2 - 0.62, right, max(d.y1 for d in p1) + 0.62)
+    tail_tap = (y_p3 + 8.9, y_p3 + 9.4)
+    p3_left, p3_right = mp_inp_a.x0 - 0.4, mp_inp_b.x1 + 0.4
+    L.box(NWELL, p3_left - 0.62, y_p3 - 0.62, p3_right + 0.62, tail_tap[1] + 0.62)
+
+    # TAPS AND RAILS
+    L.ntap(left + 0.9, right - 0.9, y_avdd - 0.25, y_avdd + 0.25)
+    L.ptap(left + 0.9, right - 0.9, y_vss - 0.25, y_vss + 0.25)
+    for y in (y_avdd, y_vss):
+        L.box(METAL1, left + 0.3, y - 0.4, right - 0.3, y + 0.4)
+        L.box(METAL2, left + 0.3, y - 0.4, right - 0.3, y + 0.4)
+        for k in range(int((right - left - 1.0) / 1.0)):
+            L.via1(left + 0.8 + k, y)
+    L.ntap(p3_left, p3_right, *tail_tap)
+    L.label(METAL2, "AVDD", left + 0.6, y_avdd)
+    L.label(METAL2, "VSS", left + 0.6, y_vss)
+
+    # P1 WIRING
+    rail_top = y_avdd + 0.4
+    rail_bottom = y_vss + 0.4
+    y_ibias = L.gate_strap(p1, +1)
+    for d in p1:
+        for x in d.sources:
+            L.strip_to(x, d.y0, rail_top)
+    for x in mp_ref.drains:
+        L.strip_to(x, mp_ref.y1, y_ibias)
+    L.label(METAL1, "IBIAS", mp_ref.x0 + 1.2, y_ibias)
+    y_d1 = y_p1 + 1.0
+    x_vbn, x_sp, x_tail, x_sn, x_vbnc, x_vcmb = 1.9, 8.2, 22.6, 31.42, 47.4, 51.3
+    L.track(mp_bn.drains, y_d1, [x_vbn])
+    L.track(mp_srcp.drains, y_d1, [x_sp])
+    L.track(mp_tail.drains, y_d1, [x_tail])
+    L.track(mp_srcn.drains, y_d1, [x_sn])
+    L.track(mp_bnc.drains, y_d1, [x_vbnc])
+    L.track(mp_cmb.drains, y_d1, [x_vcmb])
+
+    # P2 WIRING
+    y_vbpc = L.gate_strap(p2, -1, metal_to=43.2)
+    L.strip_to(mp_bpx.sources[0], mp_bpx.y1, y_avdd - 0.4)
+    L.box(METAL1, mp_bpx.drains[0] - 0.08, y_p2 + 0.35, mp_bpc.sources[0] + 0.08, y_p2 + 0.65)
+    L.strip_to(mp_bpc.drains[0], mp_bpc.y0, y_vbpc)
+    y_s2, y_d2 = y_p2 + 5.9, y_p2 + 1.1
+    x_outp, x_outn = 7.0, 32.62
+    L.track(mp_casp.sources, y_s2, [x_sp])
+    L.track(mp_casn.sources, y_s2, [x_sn])
+    L.track(mp_casp.drains, y_d2, [x_outp])
+    L.track(mp_casn.drains, y_d2, [x_outn])
+    for x in (x_sp, x_sn):
+        L.via2(x, y_d1)
+        L.via2(x, y_s2)
+        L.vwire(METAL3, x, y_s2, y_d1)
+
+    # P3 WIRING
+    y_inp = L.gate_strap([mp_inp_a, mp_inp_b], +1, metal_from=mp_inp_a.x0, metal_to=mp_inp_b.x1)
+    y_inn = L.gate_strap([mp_inn_a, mp_inn_b], -1, metal_from=mp_inp_a.x0, metal_to=mp_inp_b.x1)
+    L.label(METAL1, "INP", mp_inp_a.x0 + 0.5, y_inp)
+    L.label(METAL1, "INN", mp_inp_a.x0 + 0.5, y_inn)
+    y_tail3, y_fn3, y_fp3 = y_p3 + 6.5, y_p3 + 3.5, y_p3 + 0.8
+    x_fp3, x_fn3 = 19.81, 25.5
+    L.track([x for d in p3 for x in d.sources], y_tail3, [x_tail])
+    L.track(mp_inp_a.drains + mp_inp_b.drains, y_fn3, [x_fn3])
+    L.track(mp_inn_a.drains + mp_inn_b.drains, y_fp3, [x_fp3])
+    y_tap3 = sum(tail_tap) / 2
+    L.via2(x_tail, y_d1)
+    L.drop(x_tail, y_tap3, step=-0.6)
+    L.via2(x_tail, y_tail3)
+    L.vwire(METAL3, x_tail, y_tail3, y_d1)
+
+    # N2 WIRING
+    y_vbnc = L.gate_strap(n2, +1)
+    L.strip_to(mn_bnc.drains[0], mn_bnc.y1, y_vbnc)
+    L.box(METAL1, mn_bnx.drains[0] - 0.08, y_n2 + 0.1, mn_bnc.sources[0] + 0.08, y_n2 + 0.4)
+    y_dn2, y_sn2 = y_n2 + 2.6, y_n2 + 0.8
+    x_fp2, x_fn2 = 8.2, 31.42
+    L.track(mn_casp.drains, y_dn2, [x_outp])
+    L.track(mn_casn.drains, y_dn2, [x_outn])
+    L.track(mn_casp.sources, y_sn2, [x_fp2])
+    L.track(mn_casn.sources, y_sn2, [x_fn2])
+    for x in (x_outp, x_outn):
+        L.via2(x, y_d2)
+        L.via2(x, y_dn2)
+        L.vwire(METAL3, x, y_dn2, y_d2)
+    L.label(METAL3, "OUTP", x_outp, (y_d2 + y_dn2) / 2)
+    L.label(METAL3, "OUTN", x_outn, (y_d2 + y_dn2) / 2)
+    L.via2(x_vbnc, y_d1)
+    L.drop(x_vbnc, y_vbnc, step=-0.6)
+    L.vwire(METAL3, x_vbnc, y_vbnc, y_d1)
+    x_vss_bnx = 39.6
+    y_bnx = (mn_bnx.y0 + mn_bnx.y1) / 2
+    L.track(mn_bnx.sources, y_bnx, [x_vss_bnx])
+    L.via2(x_vss_bnx, y_bnx)
+    L.via2(x_vss_bnx, y_vss)
+    L.vwire(METAL3, x_vss_bnx, y_vss, y_bnx)
+
+    # N1 WIRING
+    y_vbn = L.gate_strap(fix + [mn_bn, mn_bpc], +1, metal_from=x_vbn - 0.3, metal_to=mn_bpc.x1)
+    y_cmb = L.gate_strap([mn_cmb], +1)
+    y_cmfb = L.gate_strap(cm, -1, metal_from=sinks[0].x0, metal_to=sinks[-1].x1)
+    L.label(METAL1, "CMFB", sinks[0].x0 + 0.5, y_cmfb)
+    for d in (mn_bn, mn_bpc, mn_cmb):
+        L.strip_to(d.sources[0], d.y0, rail_bottom)
+    L.strip_to(mn_bn.drains[0], mn_bn.y1, y_vbn)
+    L.strip_to(mn_cmb.drains[0], mn_cmb.y1, y_cmb)
+    y_vss1, y_fp1, y_fn1 = y_n1 + 0.6, y_n1 + 2.1, y_n1 + 3.6
+    x_vss1 = (10.5, 29.0)
+    L.track([d.sources[0] for d in sinks], y_vss1, x_vss1)
+    L.track([d.drains[0] for d in fp], y_fp1, [x_fp2, x_fp3])
+    L.track([d.drains[0] for d in fn], y_fn1, [x_fn2, x_fn3])
+    for x in x_vss1:
+        L.via2(x, y_vss1)
+        L.via2(x, y_vss)
+        L.vwire(METAL3, x, y_vss, y_vss1)
+    for x, ya, yb in ((x_fp2, y_fp1, y_sn2), (x_fn2, y_fn1, y_sn2),
+                      (x_fp3, y_fp1, y_fp3), (x_fn3, y_fn1, y_fn3)):
+        L.via2(x, ya)
+        L.via2(x, yb)
+        L.vwire(METAL3, x, ya, yb)
+    L.via2(x_vbn, y_d1)
+    L.drop(x_vbn, y_vbn)
+    L.vwire(METAL3, x_vbn, y_vbn, y_d1)
+    L.via2(x_vcmb, y_d1)
+    L.drop(x_vcmb, y_cmb, step=-0.6)
+    L.vwire(METAL3, x_vcmb, y_cmb, y_d1)
+    L.label(METAL3, "VCMB", x_vcmb, (y_cmb + y_d1) / 2)
+    x_vbpc = 42.9
+    y_bpc = (mn_bpc.y0 + mn_bpc.y1) / 2
+    L.track(mn_bpc.drains, y_bpc, [x_vbpc])
+    L.via2(x_vbpc, y_bpc)
+    L.drop(x_vbpc, y_vbpc, step=-0.6)
+    L.vwire(METAL3, x_vbpc, y_bpc, y_vbpc)
+
+
+# PICTURE
+def picture(library, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    colours = {NWELL: "#d8d8a0", ACTIV: "#3c9c3c", GATPOLY: "#c83232", METAL1: "#3264c8",
+               METAL2: "#c8a032", METAL3: "#9b4dca"}
+    top = next(c for c in library.top_level() if c.name == "kt_ota1")
+    figure, axes = plt.subplots(figsize=(7, 7))
+    for layer, colour in colours.items():
+        shapes = [p.points for p in top.get_polygons(layer=layer[0], datatype=layer[1])]
+        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.45))
+    for label in top.get_labels():
+        if label.texttype == 25:
+            axes.text(*label.origin, label.text, fontsize=6, ha="center", va="center")
+    axes.autoscale()
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+
+
+def main():
+    if len(sys.argv) > 1 and sys.argv[1] == "--pcell":
+        kind, params, name, path = sys.argv[2:6]
+        write_pcell(kind, json.loads(params), name, path)
+        return
+    parser = argparse.ArgumentParser(description="Draw kt_ota1 on IHP SG13G2")
+    parser.add_argument("--out", default="build/gds/kt_ota1.gds")
+    parser.add_argument("--png")
+    args = parser.parse_args()
+
+    import gdstk
+    out = Path(args.out)
+    build = out.parent / "kt_ota1_pcells"
+    build.mkdir(parents=True, exist_ok=True)
+    layout = Layout(gdstk, build)
+    draw(layout)
+    layout.library.write_gds(str(out))
+    if args.png:
+        picture(layout.library, args.png)
+
+
+if __name__ == "__main__":
+    main()

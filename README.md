@@ -18,9 +18,15 @@ datasheet's mapping turns it into degrees.
 
 ## Results
 
-Every figure is from transistor schematics (no layout is drawn yet), from the run of
-`.ci/run` on a clean clone of commit a30dba3 with an empty HOME (`signoff run
-signoff/kaytherm.toml`, SIGNOFF OPEN).
+The figures below are from transistor schematics, from the run of `.ci/run` on a clean
+clone of commit a30dba3 with an empty HOME (`signoff run signoff/kaytherm.toml`, SIGNOFF
+OPEN). That netlist had no OTA1 chopper, no DVDD-present detector and no drawn OTA1, so
+the table is the baseline that the next clean-clone run replaces.
+
+The drawn first OTA (kt_ota1, from `tools/layout_ota1.py`) passes DRC and LVS, and on its
+extracted netlist `signoff run signoff/kt_int1.toml` in the work tree gave 74.7, 73.9 and
+75.7 dB of DC gain and 91.4, 91.3 and 91.4 deg of phase margin at tt, slow and fast, with
+the OTA biased from kt_bias.
 
 | row | limit | result | where |
 |---|---|---|---|
@@ -61,13 +67,19 @@ and OSDI, Icarus Verilog, Yosys, the IHP SG13G2 kit under PDK_ROOT and `signoff`
 the machine; the script stops with a message where one is missing. CI runs `.ci/run`, which
 does the same with an empty HOME.
 
+The drawn OTA is built from its script by `make gds`, which `make test` runs first. The GDS
+is never committed.
+
 One conversion (82 us of the whole circuit, EN to READY) runs on one ngspice thread and
 prints its own CPU time (cpu_s). In that CI run the conversion at tt and 25 C took 3157 s
 (53 minutes) of CPU and 2763 time points per simulated microsecond, and the conversions at
 the other corners and temperatures took 2983 to 3202 s. The 0.5 ns step limit that keeps
 these runs alive costs about a fifth more than the old deck, measured side by side at tt
 and 125 C in a work-tree run of the schematic (doc/notes/newton-divergence.md). A conversion is still five times over the
-plan's 10 minutes, and the whole CI run took 55 minutes against an aim of 30.
+plan's 10 minutes, and the whole CI run took 55 minutes against an aim of 30. Four other
+deck settings were tried on whole conversions and none is cheaper
+(doc/notes/conversion-speed.md). `tools/speed_side_by_side.py` runs the first cut and the
+work tree side by side in one run, and has not been run on the present netlist yet.
 
 ## Sign-off
 
@@ -83,6 +95,6 @@ failing item stands in `signoff/pending`, which is where kaytherm is now.
 | rtl/ | kt_digital.sv (sequencer and decimator) and kt_cosim.sv, its wrapper for d_cosim |
 | benches/ | ngspice decks and the whole-circuit benches (conversion, supply, wakeup, powerdown) |
 | model/ | the datasheet mapping; the error model is not built yet |
-| tools/ | gm/ID and delay tables, the kt_bias temperature sweep, plots, install |
+| tools/ | gm/ID and delay tables, the kt_bias temperature sweep, the OTA1 layout script, plots, install, the crossed corners for hand runs |
 | tests/ | measurement, netlist and logic tests, planted faults |
 | doc/ | datasheet, design review, design notes |

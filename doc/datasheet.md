@@ -32,9 +32,16 @@ reset cycle. A conversion is one reset cycle and 64 integration cycles, and conv
 repeat every 65 cycles while EN is high.
 
 READY falls while the result is computed. CODE keeps the old word for one cycle after READY
-falls, the new word is written on the next edge, and READY rises one cycle after that, so a
-reader that samples READY high on any clock sees a settled word. CODE is zero while EN is low, after bias_ok is
-lost, and before the first result.
+falls, the new word is written on the next edge, and READY rises one cycle after that.
+
+A reader on any clock must sample READY and CODE on the same edge and keep CODE only if that
+READY sample was high. OFFSET is read on the edge that writes CODE, so it must be held
+static while EN is high.
+
+The logic is held in reset while EN or bias_ok is low, so READY and CODE are zero then, and
+both clear at once when either falls. A conversion in progress is abandoned and the wake
+count starts again when bias_ok returns. The bias block stays off while DVDD is absent, so
+the logic also starts clean when DVDD arrives with EN already high.
 
 | event | clock cycles | time at 1 MHz |
 |---|---|---|

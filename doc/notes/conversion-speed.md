@@ -1,0 +1,33 @@
+# CPU time of one whole-circuit conversion
+
+The plan allows 10 minutes of CPU on one thread for one conversion (82 us of the whole
+circuit, EN to READY). The deck with the 0.5 ns step limit (doc/notes/newton-divergence.md)
+takes 50 to 53 minutes, and the old deck without it took 44.7 minutes where it ran through.
+The goal is not met. The attempts so far are below, each a whole conversion at tt and
+-40 C on the netlist of commit 1318915 (schematic), one ngspice thread each, run by hand
+with the whole-circuit deck of benches/whole.py and only the named setting changed.
+
+| attempt | step limit | xtrtol | reltol | result | CPU | accepted points per us | Newton iterations |
+|---|---|---|---|---|---|---|---|
+| deck in use | 0.5 ns | 7 | 1e-4 | READY, the reading row met | 2983 to 3202 s (CI run of a30dba3, every corner) | about 2750 | |
+| 1 | 1 ns | 7 | 1e-4 | READY | 3220 s | 1564 | 445 037 |
+| 2 | 1 ns | 7 | 1e-3 | timestep too small at 7.5 us (bias core HBT named) | | | |
+| 3 | 0.5 ns | 7 | 1e-3 | timestep too small at 10.5 us (bias core HBT named) | | | |
+| 4 | 1 ns | 20 | 1e-4 | timestep too small at 56.5 us (bias core HBT named) | 3431 s to the stop | 1351 | |
+
+## What the figures say
+
+- The step limit is not what costs the time. Attempt 1 accepts 43 % fewer points than the
+  deck in use and still costs the same CPU, because each point then needs more Newton
+  iterations (3.5 a point, 24 000 points rejected).
+- One Newton iteration costs about 7.2 ms. The circuit holds about 870 PSP103 devices:
+  the seven comparators 287, kt_phases about 230, the logic's stdcell buffers 160, and the
+  bias, the integrators and the OTAs the rest. Device evaluation takes about 80 % of the
+  time, two thirds of it inside PSP103.
+- A looser Newton tolerance (reltol 1e-3) or a looser truncation tolerance (xtrtol 20) lets
+  a step through that later leaves the solve unable to converge.
+
+To reach 10 minutes the run needs about a fifth of today's iterations, or cheaper ones.
+Neither can come from the deck's numerical settings alone without losing the run, so the
+goal stays open in the README. The side-by-side figure of the first cut and the present
+netlist is in the README.

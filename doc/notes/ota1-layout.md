@@ -1,0 +1,71 @@
+# First OTA layout
+
+kt_ota1 is drawn by `tools/layout_ota1.py` from the kit's pmosHV and nmosHV PCells, each
+generated on its own by KLayout and placed with gdstk. The wiring is drawn at hand-picked
+coordinates: metal 1 for the device strips, gate straps and rails, metal 2 tracks across
+each row and metal 3 drops between rows. `make gds` writes build/gds/kt_ota1.gds, and
+`build/venv/bin/python tools/layout_ota1.py --png doc/img/kt_ota1_layout.png` redraws the
+picture. The cell is 52 by 50 um (2624 um2).
+
+![kt_ota1 layout](../img/kt_ota1_layout.png)
+
+## Floorplan
+
+The rows run from AVDD at the top to VSS at the bottom, in the order of the signal path.
+Every row shares one gate strap, so each row is one bias net.
+
+| row | devices | gate strap |
+|---|---|---|
+| P1 | xmp_bn, xmp_srcp, xmp_tail, xmp_srcn, xmp_ref, xmp_bnc, xmp_cmb (L = 2 um, fingers of 6 to 10 um) | IBIAS, above |
+| AVDD rail | n-well tap under metal 1 and metal 2 | |
+| P2 | xmp_casp, xmp_bpx, xmp_bpc, xmp_casn | VBPC, below |
+| P3 | xmp_inp and xmp_inn in their own n-well on TAIL, with its tap | INP above, INN below |
+| N2 | xmn_casp, xmn_casn, xmn_bnx, xmn_bnc | VBNC, above |
+| N1 | the four folding sinks, xmn_bn, xmn_bpc, xmn_cmb | VBN above, CMFB below |
+| VSS rail | substrate tap under metal 1 and metal 2 | |
+
+The pair, the sinks and both cascode rows are mirrored about the centre of the tail
+device, so the P and N halves of the output branch see the same wiring. The AVDD and
+TAIL wells are 2 um apart, above the 1.8 um that NW.b1 asks between wells on different
+nets.
+
+## Common centroid
+
+- Input pair: xmp_inp and xmp_inn are each drawn as two 15 um devices of two fingers, in
+  the order A B B A (A is xmp_inp).
+- Folding sinks: each of xmn_fixp, xmn_fixn, xmn_cmp and xmn_cmn is drawn as two 4.5 um
+  devices, in the order fixp fixn cmp cmn cmn cmp fixn fixp. All four share one centroid.
+
+LVS merges the parallel halves, so the schematic keeps one device of the total width for
+each.
+
+## Results
+
+From `signoff run signoff/kt_int1.toml` (SIGNOFF PASS) on the extracted layout (Magic,
+capacitance only, 150 fF of wiring): DRC clean in the kit's KLayout decks, LVS with 24 devices
+and 9 ports matched. The bench is benches/ota1.sp, biased by kt_bias.
+
+| corner | IBO1 (uA) | VCM (V) | DC gain (dB) | phase margin (deg) |
+|---|---|---|---|---|
+| tt | 5.73 | 1.366 | 74.7 | 91.4 |
+| slow | 3.96 | 1.271 | 73.9 | 91.3 |
+| fast | 8.57 | 1.519 | 75.7 | 91.4 |
+
+The rows ask for 60 dB and 55 deg. On the schematic the same bench gave 75.2, 74.3 and
+76.2 dB, so the drawn wiring costs about 0.4 dB. The planted fault
+tests/faults/ota1_missing_via.patch leaves out the via that lands TAIL on the pair's
+source track, and LVS catches it.
+
+## Failures on the way
+
+- The first DRC run reported Cnt.g and Cnt.d at every gate strap. The poly was drawn
+  finger by finger, so the contact row sat over the gaps between fingers. We now draw one
+  poly strap across each device's fingers.
+- LVS could not run while spice/kt_ota1.sp still held its estimated wire capacitors,
+  because ideal elements can't be drawn. They were removed once the layout existed, and
+  the extraction now supplies the capacitance.
+- The bias check after the operating point read a vector that ngspice had left in the op
+  plot, so it was gone after `ac` and the deck stopped. The flag is now a `set` variable.
+  With EN held low the deck prints ibias_ua and vcm_v near zero and no loop figures.
+- kt_bias reaches its running state at the operating point at all three corners, so the
+  OTA benches need no .nodeset.
