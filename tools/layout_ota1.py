@@ -88,7 +88,7 @@ class Layout:
         if name not in self.cells:
             path = self.build / f"{name}.gds"
             params = {"w": f"{w}u", "l": f"{l}u", "ng": ng}
-            python = os.environ.get("PYTHON_EXE", "python3")
+            python = os.environ.get("PYTHON_EXE", sys.executable)
             subprocess.run([python, __file__, "--pcell", kind, json.dumps(params), name, str(path)],
                            check=True)
             cell = next(c for c in self.gdstk.read_gds(str(path)).cells if c.name == name)
