@@ -16,8 +16,9 @@ vclk clk_src 0 pulse(0 {dvdd} 0.5u 2n 2n 498n 1u)
 rclk clk_src clk 100
 
 * STEP LIMIT
-* The corners of this source hold the time step to 1 ns from 4 to 45 ns after every clock
-* edge, so that no step spans the snap of the phases' RC delays (doc/notes/chopper.md).
+* The transient holds the time step to 2 ns, and the corners of this source hold it to 1 ns
+* from 4 to 45 ns after every clock edge, so that no step spans the snap of the phases' RC
+* delays (doc/notes/chopper.md).
 vstep step 0 pwl(0 0 4n 1 5n 0 6n 1 7n 0 8n 1 9n 0 10n 1 11n 0 12n 1 13n 0 14n 1
 + 15n 0 16n 1 17n 0 18n 1 19n 0 20n 1 21n 0 22n 1 23n 0 24n 1 25n 0 26n 1
 + 27n 0 28n 1 29n 0 30n 1 31n 0 32n 1 33n 0 34n 1 35n 0 36n 1 37n 0 38n 1
@@ -67,7 +68,7 @@ cckf ckf 0 30f
 .control
 set num_threads=1
 save v(u1p) v(u1n) v(vbe1) v(vbe8)
-tran 5n 7u uic
+tran 2n 7u 0 2n uic
 
 * U1 late in phase one, once the chopper has swapped and the OTA has settled. The chopper
 * is straight at k = 0, 3 and 4.

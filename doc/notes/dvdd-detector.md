@@ -20,7 +20,7 @@ middle one gives dvokb, which
 Cutting the pull-ups matters when EN is still driven high with DVDD gone: xml1n then holds
 enbx low, and without the switch xml2p would fight xmff. The former leaker on enx (xmlk, a
 4 um NMOS with its gate at VSS) is removed. The detector has no hysteresis. Its sense node
-moves at tens of nA, which filters DVDD dips shorter than a few hundred ns.
+moves at tens of nA, so DVDD must stay low for several hundred ns before DVOK falls.
 
 When DVDD arrives with EN already high, DVOK rises first and the shifter then turns on, so
 bias_ok is low when DVDD arrives and rises only after the core has started.
@@ -79,13 +79,32 @@ collapse.
   1.5 us to charge the sense node, and DVOK stood high from 0.83 to 1.54 us. The 25 fF cap
   from AVDD to the sense node removed this.
 
+## Mode benches
+
+benches/modes.py runs four cases of the whole circuit, each its own bench at tt
+(`signoff sim signoff/kaytherm.toml modes_CASE --corner tt`, schematic). None runs to a
+READY. Each checks that READY stays low, or is never high over CODE = 0 or sooner than
+WAKE + 65 cycles after the last release of the logic's reset, and that the wake count
+restarts.
+
+| case | ready_over_wrong_code | other figures | CPU |
+|---|---|---|---|
+| modes_pulse: EN low 12.55 to 12.95 us, in the first conversion | 0 | restart 8.46 cycles after release | 1484 s |
+| modes_wake: EN low 4.55 to 5.55 us, in the wake cycles | 0 | restart 8.84 cycles after release | 909 s |
+| modes_nodvdd: DVDD and EN at 0 | 0 | 4.28 uA from AVDD | 363 s |
+| modes_ramp: AVDD over 100 us, EN high | RAMP_READY | RAMP_FIGURES | RAMP_CPU |
+
+In both EN cases bias_ok fell with EN and rose again 0.08 us (pulse) and 0.11 us (wake)
+after EN, and the integrators' reset request rose on the third clock edge after that.
+
 ## Open: comparator clocks with DVDD absent
 
 With DVDD and EN held at 0 from power-up, the whole circuit drew 4.28 uA from AVDD between
 4 and 8 us (`signoff sim signoff/kaytherm.toml modes_nodvdd --corner tt`, schematic), against
 the 2 uA power-down limit. A rerun of the same deck with an ammeter in each block's AVDD put
-3.6 uA of it in kt_flash and 0.04 uA in kt_bias at 4 us. DVOK low forces kt_phases' CLK shifter into
-the state opposite to its idle state with RUN low, so CKM and CKF stand at AVDD instead of 0.
+3.6 uA of it in kt_flash and 0.04 uA in kt_bias at 4 us. DVOK low forces kt_phases' CLK
+shifter into the state opposite to its idle state with RUN low, so CKM and CKF stand at AVDD
+instead of 0.
 The comparator latches then evaluate with their preamps off, OB stops near 2.6 V, and the set
 and reset inverters conduct. With DVDD present and EN low the same deck holds CKM and CKF at
 0 and kt_flash draws under 1 nA. The CLK shifter must be forced into its idle state.
