@@ -27,6 +27,8 @@ with the whole-circuit deck of benches/whole.py and only the named setting chang
 - A looser Newton tolerance (reltol 1e-3) or a looser truncation tolerance (xtrtol 20) lets
   a step through that later leaves the solve unable to converge.
 
+The netlist with OTA1's chopper, the DVDD-present detector and the extracted kt_ota1 is slower still. A conversion at tt and 25 C, run by hand with `signoff sim signoff/kaytherm.toml conversion --corner tt` (four runs at once, no other load at first), had used 80 minutes of CPU without finishing when it was stopped to free the cores. The whole-circuit benches therefore get 180 minutes in signoff/kaytherm.toml.
+
 To reach 10 minutes the run needs about a fifth of today's iterations, or cheaper ones.
 Neither can come from the deck's numerical settings alone without losing the run, so the
 goal stays open in the README. The side-by-side figure of the first cut and the present
