@@ -92,10 +92,18 @@ restarts.
 | modes_pulse: EN low 12.55 to 12.95 us, in the first conversion | 0 | restart 8.46 cycles after release | 1484 s |
 | modes_wake: EN low 4.55 to 5.55 us, in the wake cycles | 0 | restart 8.84 cycles after release | 909 s |
 | modes_nodvdd: DVDD and EN at 0 | 0 | 4.28 uA from AVDD | 363 s |
-| modes_ramp: AVDD over 100 us, EN high | RAMP_READY | RAMP_FIGURES | RAMP_CPU |
+| modes_ramp: AVDD over 100 us, EN high, to 80 us | 0 | bias_ok at AVDD 1.31 V, first integration at 1.60 V | 3475 s |
 
 In both EN cases bias_ok fell with EN and rose again 0.08 us (pulse) and 0.11 us (wake)
 after EN, and the integrators' reset request rose on the third clock edge after that.
+
+The ramp case shows an open point. bias_ok rose once, at 39.8 us, when the core had started
+at an AVDD of only 1.31 V, and the first conversion began at 1.60 V, 48.5 us into the ramp.
+That conversion runs while AVDD is still far below its 3.0 V minimum, and its READY would
+come at about 114 us, past the end of the run, so nothing here shows whether its CODE is
+right. A scratch run of kt_bias alone on the same ramp gave bias_ok at 1.31 V (tt), 1.57 V
+(slow) and 0.88 V (fast). At fast it rose before ENH, and the previous kt_bias did the same.
+bias_ok should also require AVDD near its minimum.
 
 ## Open: comparator clocks with DVDD absent
 
