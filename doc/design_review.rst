@@ -160,10 +160,12 @@ from the first plan and is now the plan. ``tests/test_rtl.py`` checks it on ever
      - DVDD collapsing while EN is high left the EN shifter on, and kt_bias drew 65 uA at
        ff, 3.6 V and 125 C, 25 us after DVDD fell.
      - high
-     - A DVDD-present detector in kt_bias (output DVOK) forces the EN shifter and every
-       shifter of kt_phases off.
-     - Own row dvdd_collapse (benches/dvdd_collapse.py); powerdown row;
-       doc/notes/dvdd-detector.md.
+     - A DVDD-present detector in kt_bias (output DVOK) forces the EN shifter off and every
+       shifter of kt_phases into its idle state. The CLK shifter idles high, and forced low
+       it had held both comparator clocks high (4.28 uA from AVDD with DVDD absent).
+     - Own rows dvdd_collapse (benches/dvdd_collapse.py), mode_nodvdd_current and
+       phases_nodvdd_high (benches/phases.sp, which catches the forced-low CLK shifter);
+       powerdown row; doc/notes/dvdd-detector.md.
    * - 18
      - With mismatch the flash thresholds at slow were 25 to 61 mV off, and one comparator
        made no decision within 400 ns at 5 mV overdrive.

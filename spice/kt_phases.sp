@@ -8,15 +8,17 @@ xmg3 clkn CLK gs VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xmg4 gs RUN VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * LEVEL SHIFTERS
-* DVOK is low while DVDD is absent and then holds every shifter in its off state.
+* DVOK is low while DVDD is absent and then holds every shifter in its idle state. The
+* clock shifter carries clkn, which idles high, so it is forced high: forced low it held
+* ph1 and both comparator clocks high, and the comparator latches drew 3.6 uA.
 xidv AVDD VSS DVOK dvokb kt_phases_inv
-xls1 AVDD DVDD VSS clkn ckb ck dvokb kt_phases_shift
-xls2 AVDD DVDD VSS RUN run_h runb dvokb kt_phases_shift
-xls3 AVDD DVDD VSS RST rst_h rst_hb dvokb kt_phases_shift
-xls4 AVDD DVDD VSS PRE pre_h pre_hb dvokb kt_phases_shift
-xls5 AVDD DVDD VSS VZ vzh vzhb dvokb kt_phases_shift
-xls6 AVDD DVDD VSS FL flh flhb dvokb kt_phases_shift
-xls7 AVDD DVDD VSS CHOP chh chhb dvokb kt_phases_shift
+xls1 AVDD DVDD VSS clkn ckb ck VSS dvokb kt_phases_shift
+xls2 AVDD DVDD VSS RUN run_h runb dvokb VSS kt_phases_shift
+xls3 AVDD DVDD VSS RST rst_h rst_hb dvokb VSS kt_phases_shift
+xls4 AVDD DVDD VSS PRE pre_h pre_hb dvokb VSS kt_phases_shift
+xls5 AVDD DVDD VSS VZ vzh vzhb dvokb VSS kt_phases_shift
+xls6 AVDD DVDD VSS FL flh flhb dvokb VSS kt_phases_shift
+xls7 AVDD DVDD VSS CHOP chh chhb dvokb VSS kt_phases_shift
 
 * NON-OVERLAP
 * Each phase waits for the delayed copy of the other, so the gap is the RC delay plus two gates.
@@ -127,7 +129,8 @@ cw14 CXB VSS 30f   ; wire load
 
 * DVDD to AVDD shifter. With DVDD absent both pull-downs are off and the leaker settles it to 0
 * from power-up. The leaker cannot turn a shifter off that was on when DVDD fell, so OFF does.
-.subckt kt_phases_shift AVDD DVDD VSS IN OUT OUTB OFF
+* ON forces the opposite state and overrides the leaker.
+.subckt kt_phases_shift AVDD DVDD VSS IN OUT OUTB OFF ON
 xmip inb IN DVDD DVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmin inb IN VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmp1 x y AVDD AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak, loses to a 1.08 V pull-down at slow
@@ -136,6 +139,7 @@ xmn1 x IN VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmn2 y inb VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmlk y VSS VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; off-state leaker
 xmof y OFF VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; beats xmp2 tenfold
+xmon x ON VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; beats xmp1 tenfold
 xmo1p OUT x AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmo1n OUT x VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmo2p OUTB y AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -91,7 +91,7 @@ restarts.
 |---|---|---|---|
 | modes_pulse: EN low 12.55 to 12.95 us, in the first conversion | 0 | restart 8.46 cycles after release | 1484 s |
 | modes_wake: EN low 4.55 to 5.55 us, in the wake cycles | 0 | restart 8.84 cycles after release | 909 s |
-| modes_nodvdd: DVDD and EN at 0 | 0 | 4.28 uA from AVDD | 363 s |
+| modes_nodvdd: DVDD and EN at 0 | 0 | 4.28 uA from AVDD, before the mend below | 363 s |
 | modes_ramp: AVDD over 100 us, EN high, to 80 us | 0 | bias_ok at AVDD 1.31 V, first integration at 1.60 V | 3475 s |
 
 In both EN cases bias_ok fell with EN and rose again 0.08 us (pulse) and 0.11 us (wake)
@@ -105,14 +105,33 @@ right. A scratch run of kt_bias alone on the same ramp gave bias_ok at 1.31 V (t
 (slow) and 0.88 V (fast). At fast it rose before ENH, and the previous kt_bias did the same.
 bias_ok should also require AVDD near its minimum.
 
-## Open: comparator clocks with DVDD absent
+## Comparator clocks with DVDD absent
 
 With DVDD and EN held at 0 from power-up, the whole circuit drew 4.28 uA from AVDD between
 4 and 8 us (`signoff sim signoff/kaytherm.toml modes_nodvdd --corner tt`, schematic), against
 the 2 uA power-down limit. A rerun of the same deck with an ammeter in each block's AVDD put
-3.6 uA of it in kt_flash and 0.04 uA in kt_bias at 4 us. DVOK low forces kt_phases' CLK
-shifter into the state opposite to its idle state with RUN low, so CKM and CKF stand at AVDD
-instead of 0.
-The comparator latches then evaluate with their preamps off, OB stops near 2.6 V, and the set
-and reset inverters conduct. With DVDD present and EN low the same deck holds CKM and CKF at
-0 and kt_flash draws under 1 nA. The CLK shifter must be forced into its idle state.
+3.6 uA of it in kt_flash and 0.04 uA in kt_bias at 4 us. DVOK low forced kt_phases' CLK
+shifter into the state opposite to its idle state with RUN low, so ph1, CKM and CKF stood at
+AVDD instead of 0. The comparator latches then evaluated with their preamps off, OB stopped
+near 2.6 V, and the set and reset inverters conducted. With DVDD present and EN low the same
+deck held CKM and CKF at 0 and kt_flash drew under 1 nA.
+
+The shifter now has a second force input, ON, an NMOS on the other side of the latch. The CLK
+shifter, which carries clkn and idles high, is forced high by DVOK, and the other six are
+forced low as before. The force device is the same size as OFF's, ten times stronger than the
+latch's PMOS. The own bench benches/phases.sp runs kt_phases alone twice in one transient,
+once clocked with DVDD present and once without DVDD and with DVOK low.
+
+| figure, tt, schematic | before | after |
+|---|---|---|
+| highest of ph1, ph2, CKM and CKF, DVDD absent | 3.3 V | under 1 nV |
+| phi1 to phi2 gaps, DVDD present | 12.59 and 12.69 ns | 12.59 and 12.69 ns |
+| whole circuit, DVDD and EN at 0, AVDD current (modes_nodvdd) | 4.28 uA | 0.018 uA |
+
+The "after" column is `signoff sim signoff/kaytherm.toml phases --corner tt` (123 s of CPU)
+and `signoff sim signoff/kaytherm.toml modes_nodvdd --corner tt` (extracted kt_ota1, the rest
+schematic, with a comparator netlist that was being resized at the time; its clocks are low
+here, so it draws no current either way).
+The "before" column is the deck from that run with the previous kt_phases in place of the
+cell netlist. Forcing the CLK shifter high also removes a phi1 pulse when DVDD arrives,
+because the shifter is then released into the state it already holds.
