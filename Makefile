@@ -38,7 +38,8 @@ $(RTL_BUILD):
 # Always redrawn, so that a fault patched into the script reaches the GDS.
 gds: | $(PYTHON)
 	mkdir -p $(BUILD)/gds
-	$(PYTHON) tools/layout_ota1.py --out $(BUILD)/gds/kt_ota1.gds
+	$(PYTHON) tools/layout_int1.py --cell kt_ota1 --out $(BUILD)/gds/kt_ota1.gds
+	$(PYTHON) tools/layout_int1.py --cell kt_sc1 --out $(BUILD)/gds/kt_sc1.gds
 
 # TESTS AND SIGN-OFF
 test: test-own signoff

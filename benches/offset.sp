@@ -1,6 +1,8 @@
 kt_int1 residual offset with the chopper and with the chopper held static
 .option num_threads=1
 .include spice/kt_int1.sp
+.include spice/kt_bias.sp
+.include spice/kt_phases.sp
 
 * SUPPLIES AND ENABLE
 * Both ramp up from zero with every node (uic), because the operating point of kt_bias with
@@ -31,11 +33,12 @@ rstep step 0 1meg
 
 * SEQUENCE
 * Levels change 1.5 ns after a rising edge, as from the logic: preset and reset in the cycle
-* from 1.5 us, then integration cycles k = 0 to 4 from 2.5 us with CHOP at 0 1 1 0 0.
+* from 1.5 us, then integration cycles k = 0 to 8 from 2.5 us with CHOP at 0 1 1 0 0 1 1 0 0.
 vrun run 0 pwl(0 0 1.5015u 0 1.5017u {dvdd})
 vpre pre 0 pwl(0 0 1.5015u 0 1.5017u {dvdd} 2.5015u {dvdd} 2.5017u 0)
 vrst rst 0 pwl(0 0 1.5015u 0 1.5017u {dvdd} 2.5015u {dvdd} 2.5017u 0)
-vchop chop 0 pwl(0 0 3.5015u 0 3.5017u {dvdd} 5.5015u {dvdd} 5.5017u 0)
+vchop chop 0 pwl(0 0 3.5015u 0 3.5017u {dvdd} 5.5015u {dvdd} 5.5017u 0 7.5015u 0 7.5017u {dvdd}
++ 9.5015u {dvdd} 9.5017u 0)
 vvz vz 0 0
 vfl fl 0 0
 vvh vh 0 0
@@ -68,30 +71,31 @@ cckf ckf 0 30f
 .control
 set num_threads=1
 save v(u1p) v(u1n) v(vbe1) v(vbe8)
-tran 2n 7u 0 2n uic
+tran 2n 11u 0 2n uic
 
 * U1 late in phase one, once the chopper has swapped and the OTA has settled. The chopper
-* is straight at k = 0, 3 and 4.
+* is straight at k = 0, 3, 4, 7 and 8.
 let tend = time[length(time) - 1]
-if tend < 6.999e-6
+if tend < 10.999e-6
   echo "offset: the transient stopped at $&tend s"
   quit 1
 end
 let u1 = v(u1p) - v(u1n)
 let dvbe_wave = v(vbe1) - v(vbe8)
-meas tran u_k0 find u1 at=2.995u
-meas tran u_k3 find u1 at=5.995u
 meas tran u_k4 find u1 at=6.995u
-meas tran vbe avg v(vbe1) from=3u to=7u
-meas tran dvbe avg dvbe_wave from=3u to=7u
+meas tran u_k7 find u1 at=9.995u
+meas tran u_k8 find u1 at=10.995u
+meas tran vbe avg v(vbe1) from=7u to=11u
+meas tran dvbe avg dvbe_wave from=7u to=11u
 
 * READING SHIFT
 * A constant increment e of U1 a cycle moves mu by -2 e / R, and T by A times that. From
-* k = 0 to 4 the loop integrates one whole chopper period and passes both swaps. From k = 3
-* to 4 it integrates once straight and passes an edge where nothing swaps.
+* k = 4 to 8 the loop integrates one whole chopper period and passes both swaps. From k = 7
+* to 8 it integrates once straight and passes an edge where nothing swaps. The first period
+* is left out, because U1 still settles from the reset there at slow.
 let r = vbe + 7 * dvbe
-let e_dc = (u_k4 - u_k0) / 4
-let e_static = u_k4 - u_k3
+let e_dc = (u_k8 - u_k4) / 4
+let e_static = u_k8 - u_k7
 let residual_c = -2 * e_dc * 840 / r
 let static_c = -2 * e_static * 840 / r
 echo "r_v = $&r"

@@ -27,7 +27,7 @@ xoff avddx 0 0 clk low low low low low low p1x p1bx p2x p2bx p1dx p1dbx p2dx p2d
 
 .control
 set num_threads=1
-save v(avdd) v(p1) v(p2) v(p1x) v(p2x) v(ckmx) v(ckfx) i(vavddx)
+save v(avdd) v(p1) v(p2) v(run) v(p1x) v(p2x) v(ckmx) v(ckfx) i(vavddx)
 tran 1n 8u 0 1n uic
 
 let tend = time[length(time) - 1]
@@ -54,6 +54,12 @@ let gap_min = min(gap12_ns, gap21_ns)
 let gap_max = max(gap12_ns, gap21_ns)
 echo "nonoverlap_min_ns = $&gap_min"
 echo "nonoverlap_max_ns = $&gap_max"
+
+* FIRST EDGE
+* RUN rises 1.5 ns after the edge at 1.5 us, while CLK is high, so phi2 must stay low until
+* CLK falls at 2 us.
+meas tran run_p2 max v(p2) from=1.5u to=1.99u
+echo "run_p2_v = $&run_p2"
 
 * WITHOUT DVDD
 meas tran idle_ua avg i(vavddx) from=4u to=8u

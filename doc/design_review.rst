@@ -144,8 +144,8 @@ from the first plan and is now the plan. ``tests/test_rtl.py`` checks it on ever
        (doc/notes/newton-divergence.md). The circuit is unchanged. The CPU time is not
        cured: four deck settings were tried on whole conversions (doc/notes/conversion-speed.md).
      - Reading row at -40, 25 and 125 C and the conversions at slow and fast in
-       ``signoff run``; the CPU time of the first cut and of the present netlist side by
-       side in the README. The 10-minute goal is open.
+       ``signoff run``; the CPU time of the first cut (45.1 min) and of the chopped netlist
+       (70.6 min) side by side in the README. The 10-minute goal is open.
    * - 16
      - OTA1's input offset enters every cycle as 2 Vos at U1, about 3 C of reading per mV.
        Over 20 seeds sigma(Vos) was 2.35 mV, three seeds beyond the OFFSET range.
@@ -172,10 +172,11 @@ from the first plan and is now the plan. ``tests/test_rtl.py`` checks it on ever
      - medium
      - Every threshold within half a bin (68 mV) over the seeds. The diode-loaded preamp
        stays unless a seed misses.
-     - Own rows flash_threshold_error and flash_decision (benches/flash.sp). With 20 seeds
-       at slow, run by hand, the thresholds missed (up to 0.51 bin, and comparator 1 made
-       no decision at 5 mV in several seeds), so the preamp does not stay as it is. The
-       seeded rows are not in CI yet (``signoff/pending``).
+     - Own rows flash_threshold_error and flash_decision (benches/flash.sp) with 20 seeds
+       at every corner. The first preamp missed over the seeds (up to 0.51 bin, and no
+       decision at 5 mV in several seeds at slow), so kt_comp got an rppd resistor in
+       series with each diode load and larger devices; by hand its worst seed was 0.18 bin
+       and its slowest decision 14.1 ns (doc/notes/comparator-offset.md).
    * - 19
      - The DVDD leakage and the masked resolution were locked as goals, which signoff cannot
        see.

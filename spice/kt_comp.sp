@@ -2,33 +2,41 @@
 
 * BIAS
 * diode of two units against one unit per tail, so each tail carries IBIAS/2
-* (IBIAS/4 left the latch at 51 ns to decide at slow)
-xmb1 IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; long, matches the tails at 0.5 uA
-xmb2 IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-xmtu CSU IBIAS AVDD AVDD sg13_hv_pmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; IBIAS/2 tail of the U2 pair
-xmtr CSR IBIAS AVDD AVDD sg13_hv_pmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; IBIAS/2 tail of the tap pair
+xmb1 IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=2u l=16u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u   ; gm/ID 3.6, 32 um2 for 0.4 % tail mismatch
+xmb2 IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=2u l=16u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+xmtu CSU IBIAS AVDD AVDD sg13_hv_pmos w=2u l=16u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u   ; IBIAS/2 tail of the U2 pair
+xmtr CSR IBIAS AVDD AVDD sg13_hv_pmos w=2u l=16u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u   ; IBIAS/2 tail of the tap pair, its mismatch scales thresholds j = +-3 by 1 mV
 
 * PREAMP
 * Both pairs run in strong inversion with their bulk on their own source, so each
 * pair is the same function of its differential input whatever its common mode.
 * The long narrow gate keeps the pair linear past the largest threshold (0.41 V).
-xm1 A INP CSU CSU sg13_hv_pmos w=0.5u l=6u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u   ; strong inversion keeps gm flat over 0.4 V of input
-xm2 B INN CSU CSU sg13_hv_pmos w=0.5u l=6u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u   ; matched to xm1
-xm3 B REFP CSR CSR sg13_hv_pmos w=0.5u l=6u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u   ; matched to xm1
-xm4 A REFN CSR CSR sg13_hv_pmos w=0.5u l=6u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u   ; matched to xm1
-xm5 A A VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u   ; diode load, gm/ID 15
-xm6 B B VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u   ; matched to xm5
+xm1 A INP CSU CSU sg13_hv_pmos w=0.8u l=9.6u ng=1 as=0.3p ad=0.3p ps=2.36u pd=2.36u   ; gm/ID 4.3 as W/L 1/12, 7.7 um2 for 1.6 mV sigma(Vt)
+xm2 B INN CSU CSU sg13_hv_pmos w=0.8u l=9.6u ng=1 as=0.3p ad=0.3p ps=2.36u pd=2.36u   ; matched to xm1
+xm3 B REFP CSR CSR sg13_hv_pmos w=0.8u l=9.6u ng=1 as=0.3p ad=0.3p ps=2.36u pd=2.36u   ; matched to xm1
+xm4 A REFN CSR CSR sg13_hv_pmos w=0.8u l=9.6u ng=1 as=0.3p ad=0.3p ps=2.36u pd=2.36u   ; matched to xm1
+
+* LOADS
+* The resistor in series with each diode sets the gain, so the latch offset reaches the
+* input divided by about 0.6 instead of 0.2. A and B sit 0.23 V above the diode, at 0.72
+* to 0.99 V over the corners, which keeps the tap device on T5 (0.34 V) saturated.
+xr5 A A2 VSS rppd w=0.5u l=86.5u b=9   ; 450 kOhm, preamp gain 0.4 at j = +-3 and 0.5 to 0.75 at j = 0
+xr6 B B2 VSS rppd w=0.5u l=86.5u b=9
+xm5 A2 A2 VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; gm/ID 14, 16 um2: its 2.5 mV of Vt mismatch is divided by the gain
+xm6 B2 B2 VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; matched to xm5
 
 * LATCH
-* The input devices mirror the preamp diodes four times while CK is high. Wider ones kick the
-* tail edge back into the diode nodes and slow the decision; the latch draws nothing once decided.
-xm7 DA A TL VSS sg13_hv_nmos w=8u l=2u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u   ; four times the diodes, 2 uA a side while deciding
-xm8 DB B TL VSS sg13_hv_nmos w=8u l=2u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u   ; matched to xm7
-xm9 TL CK VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; clocked tail, short for speed
-xm10 OA OB DA VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; NMOS cross pair, decides in a few ns at 30 fF
-xm11 OB OA DB VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; matched to xm10
-xm12 OA OB AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; PMOS cross pair
-xm13 OB OA AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; matched to xm12
+* The input devices sit on VSS and the clock switches sit on their drains, so no node
+* under the input gates floats while CK is low. With a clocked tail under the pair, the
+* charge kicked into A and B at an edge depended on how long the comparator had idled.
+xm7 XA A VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; 16 um2, 2.5 mV of Vt mismatch at A
+xm8 XB B VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; matched to xm7
+xm9 DA CK XA VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; clock switch, small drain so DA loses little charge to XA
+xm9b DB CK XB VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; matched to xm9
+xm10 OA OB DA VSS sg13_hv_nmos w=2u l=0.9u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u   ; NMOS cross pair, 1.8 um2 so its offset stays under that of xm7
+xm11 OB OA DB VSS sg13_hv_nmos w=2u l=0.9u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u   ; matched to xm10
+xm12 OA OB AVDD AVDD sg13_hv_pmos w=2u l=0.9u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u   ; PMOS cross pair
+xm13 OB OA AVDD AVDD sg13_hv_pmos w=2u l=0.9u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u   ; matched to xm12
 xm14 OA CK AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u   ; precharge
 xm15 OB CK AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 xm16 DA CK AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u

@@ -22,8 +22,14 @@ xls7 AVDD DVDD VSS CHOP chh chhb dvokb VSS kt_phases_shift
 
 * NON-OVERLAP
 * Each phase waits for the delayed copy of the other, so the gap is the RC delay plus two gates.
+* The logic raises RUN while CLK is high, and runb reaches xn2 about 2 ns before ck, which
+* comes through the clock gate and its own shifter. runb's fall is therefore held back by one
+* RC delay, or phi2 pulsed for 2 ns just before the first phi1.
+xdr AVDD VSS runb runbd kt_phases_delay
+xnr AVDD VSS runb runbd VSS runo kt_phases_nor3
+xir AVDD VSS runo runs kt_phases_inv
 xn1 AVDD VSS ckb ph2d VSS n1 kt_phases_nor3
-xn2 AVDD VSS ck ph1d runb n2 kt_phases_nor3
+xn2 AVDD VSS ck ph1d runs n2 kt_phases_nor3
 xi1a AVDD VSS n1 n1b kt_phases_inv
 xi1b AVDD VSS n1b ph1 kt_phases_inv
 xi2a AVDD VSS n2 n2b kt_phases_inv

@@ -130,17 +130,4 @@ xcxop2 OTAOP CXB OUTN AVDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u 
 xcxon1 OTAON CX OUTP VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcxon2 OTAON CXB OUTP AVDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* WIRE LOADS
-cw1 sump VSS 20f   ; wire load
-cw2 sumn VSS 20f   ; wire load
-cw3 OUTP VSS 30f   ; wire load
-cw4 OUTN VSS 30f   ; wire load
-cw5 ra VSS 15f   ; wire load
-cw6 rb VSS 15f   ; wire load
-cw7 laa VSS 15f   ; wire load
-cw8 lab VSS 15f   ; wire load
-cw9 OTAP VSS 10f   ; wire load
-cw10 OTAN VSS 10f   ; wire load
-cw11 OTAOP VSS 10f   ; wire load
-cw12 OTAON VSS 10f   ; wire load
 .ends kt_sc1

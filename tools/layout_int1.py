@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import json
+import math
 import os
 import subprocess
 import sys
@@ -19,6 +20,15 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+MIM = (36, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
 PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
@@ -42,7 +52,7 @@ def write_pcell(kind, params, name, path):
     top = layout.create_cell(name)
     variant = layout.create_cell(kind, "SG13_dev", params)
     if variant is None:
-        sys.exit(f"layout_ota1: no PCell {kind}")
+        sys.exit(f"layout_int1: no PCell {kind}")
     top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
     top.flatten(True)
     for layer in layout.layer_indexes():
@@ -76,18 +86,21 @@ class Device:
 
 
 class Layout:
-    def __init__(self, gdstk, build):
+    def __init__(self, gdstk, build, name="kt_ota1"):
         self.gdstk = gdstk
         self.build = build
-        self.library = gdstk.Library("kt_ota1", unit=1e-6, precision=1e-9)
-        self.top = self.library.new_cell("kt_ota1")
+        self.name = name
+        self.library = gdstk.Library(name, unit=1e-6, precision=1e-9)
+        self.top = self.library.new_cell(name)
         self.cells = {}
 
     def pcell(self, kind, w, l, ng):
-        name = f"kt_ota1_{kind}_w{w}_l{l}_ng{ng}".replace(".", "p")
+        name = f"{self.name}_{kind}_w{w}_l{l}_ng{ng}".replace(".", "p")
+        return self.generate(kind, {"w": f"{w}u", "l": f"{l}u", "ng": ng}, name)
+
+    def generate(self, kind, params, name):
         if name not in self.cells:
             path = self.build / f"{name}.gds"
-            params = {"w": f"{w}u", "l": f"{l}u", "ng": ng}
             python = os.environ.get("PYTHON_EXE", sys.executable)
             subprocess.run([python, __file__, "--pcell", kind, json.dumps(params), name, str(path)],
                            check=True)
@@ -100,6 +113,12 @@ class Layout:
         cell = self.pcell(kind, w, l, ng)
         self.top.add(self.gdstk.Reference(cell, (x, y)))
         return Device(cell, x, y)
+
+    def cap(self, side, x, y):
+        """cap_cmim of side um with its MIM's lower left corner at (x, y)."""
+        name = f"{self.name}_cmim_w{side}".replace(".", "p")
+        cell = self.generate("cmim", {"w": f"{side}u", "l": f"{side}u"}, name)
+        self.top.add(self.gdstk.Reference(cell, (x, y)))
 
     # SHAPES
     def box(self, layer, x0, y0, x1, y1):
@@ -121,6 +140,12 @@ class Layout:
 
     def via2(self, x, y):
         self.via(VIA2, METAL2, METAL3, x, y)
+
+    def via3(self, x, y):
+        self.via(VIA3, METAL3, METAL4, x, y)
+
+    def via4(self, x, y):
+        self.via(VIA4, METAL4, METAL5, x, y)
 
     def drop(self, x, y, step=0.6):
         """Metal 3 down to metal 1: via2 at x, via1 a step beside it."""
@@ -381,6 +406,310 @@ def draw(layout):
     L.vwire(METAL3, x_vbpc, y_bpc, y_vbpc)
 
 
+# SWITCHED-CAPACITOR NETWORK
+UNIT = 9.07       # cap unit side
+PITCH = 10.65     # unit pitch, three switch slots, leaves 0.38 um between metal 5 plates
+CENTRE = UNIT / 2
+SLOT = 3.55       # switch pitch
+GATE = 1.2        # gate column beyond the drain strip
+GAP = 2.94        # free column beyond a switch's origin, midway to the next
+TRACK = 0.6       # channel track pitch
+TOP_WIDTH = 2.2   # top metal 2 wires and top metal 1 islands
+
+# Core of one half, top row first. A is alpha Cu (14), U is Cu (2), I is Cint1 (8). The
+# rows of A and U share the right plate and the rows of I the summing node.
+CORE = ["AAAA", "IIII", "AUAA", "AAUA", "IIII", "AAAA"]
+
+# Tracks of the two halves are drawn to the same length, so that both load alike.
+PAIRS = [("sump", "sumn"), ("OTAP", "OTAN"), ("ra", "rb"), ("OUTP", "OUTN"), ("OTAOP", "OTAON"),
+         ("laa", "lab"), ("lua", "lub"), ("crpa", "crna"), ("crpb", "crnb")]
+
+
+def switches(netlist):
+    """(name, model, drain, gate, source, w) of every MOS in the schematic."""
+    devices = []
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split(";")[0].split()
+        if len(fields) > 5 and fields[5] in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            w = next(float(f[2:-1]) for f in fields if f.startswith("w="))
+            devices.append((fields[0], fields[5], fields[1], fields[2], fields[3], w))
+    return devices
+
+
+class Grid:
+    """Free columns between switches, where metal 3 and metal 4 may land on a track."""
+
+    def __init__(self, x0):
+        self.x0 = x0 + GAP
+        self.used = set()
+
+    def take(self, near, low=None, high=None):
+        k = round((near - self.x0) / SLOT)
+        for step in sorted(range(-6, 7), key=abs):
+            x = self.x0 + (k + step) * SLOT
+            if (low is None or x >= low) and (high is None or x <= high) and k + step not in self.used:
+                self.used.add(k + step)
+                return x
+        sys.exit(f"layout_int1: no free column near {near}")
+
+
+class Channel:
+    """One metal 2 track a net, with the points that each track must reach. VSS may be
+    listed more than once, as a shield, and lands on its top track."""
+
+    def __init__(self, layout, nets, y0):
+        self.L = layout
+        self.y = {net: y0 + TRACK * k for k, net in enumerate(nets)}
+        self.shields = [y0 + TRACK * k for k, net in enumerate(nets) if net == "VSS"]
+        self.reach = {net: [] for net in nets}
+        self.landings = {}
+
+    def land(self, net, x, y, layer):
+        """Metal 3 from (x, y) to the track, or metal 4 with a via3 at the track."""
+        yt = self.y[net]
+        if layer == METAL4:
+            self.L.vwire(METAL4, x, y, yt)
+            self.L.via3(x, yt)
+            self.L.box(METAL3, x - PAD / 2, yt - 0.3, x + PAD / 2, yt + 0.3)   # M3.d area
+            self.landings[round(x, 3)] = min(yt, self.landings.get(round(x, 3), yt))
+        else:
+            self.L.vwire(METAL3, x, y, yt)
+        self.L.via2(x, yt)
+        self.reach[net].append(x)
+
+    def draw(self, x_pin, ports):
+        x_end = max(x for xs in self.reach.values() for x in xs)
+        for yt in self.shields:
+            self.L.hwire(METAL2, x_pin, x_end, yt)   # VSS shield
+            self.L.via2(self.reach["VSS"][0], yt)
+        span = {}
+        for net in self.y:
+            start = x_pin if net in ports else min(self.reach[net])
+            span[net] = (start, max(self.reach[net] + [x_pin + 1.0]))
+        for pair in (pair for pair in PAIRS if pair[0] in span):
+            both = (min(span[net][0] for net in pair), max(span[net][1] for net in pair))
+            span.update({net: both for net in pair})
+        for net, yt in self.y.items():
+            if net == "VSS":
+                continue
+            self.L.hwire(METAL2, *span[net], yt)
+            if net in ports:
+                self.L.label(METAL2, net, x_pin + 0.2, yt)
+        if self.shields:
+            self.L.label(METAL2, "VSS", x_pin + 0.2, self.shields[0])
+
+
+def top_drop(L, x, y):
+    """Top metal 2 down to metal 4 at (x, y)."""
+    half = TOP_WIDTH / 2
+    L.box(TOPMETAL2, x - half, y - half, x + half, y + half)
+    L.box(TOPVIA2, x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+    L.box(TOPMETAL1, x - half, y - half, x + half, y + half)
+    L.box(TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    L.box(METAL5, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    L.via4(x, y)
+
+
+def top_via(L, x, y):
+    L.box(TOPVIA2, x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+
+
+def dummy(L, x, y, side):
+    """Dummy unit at (x, y) with its plates shorted through an island on side (l r b t)."""
+    L.cap(UNIT, x, y)
+    half = TOP_WIDTH / 2
+    far = 1.6 + TOP_WIDTH / 2   # island centre beyond the MIM edge, 1.64 um from the top plate
+    cx, cy = x + CENTRE, y + CENTRE
+    if side in "lr":
+        cy -= 2.5
+        ix = x - far if side == "l" else x + UNIT + far
+        iy = cy
+        L.box(METAL5, min(ix - half - 0.1, x), iy - half - 0.1, max(ix + half + 0.1, x + UNIT), iy + half + 0.1)
+        L.box(TOPMETAL2, min(ix, cx) - half, cy - half, max(ix, cx) + half, cy + half)
+    else:
+        ix = cx
+        iy = y - far if side == "b" else y + UNIT + far
+        L.box(METAL5, ix - half - 0.1, min(iy - half - 0.1, y), ix + half + 0.1, max(iy + half + 0.1, y + UNIT))
+        L.box(TOPMETAL2, cx - half, min(iy, cy) - half, cx + half, max(iy, cy) + half)
+    top_via(L, cx, cy)
+    L.box(TOPMETAL1, ix - half, iy - half, ix + half, iy + half)
+    L.box(TOPVIA1, ix - 0.21, iy - 0.21, ix + 0.21, iy + 0.21)
+    top_via(L, ix, iy)
+
+
+def array(L, grid, channel, x0, y0, nets, mirror):
+    """One half: the 6 by 4 core in a ring of dummies, left column at x0, bottom row at y0.
+    nets maps A, U and I to the left plates and R, S to the right plate and summing node.
+    mirror puts the right plate's joiner on the right."""
+    half = TOP_WIDTH / 2
+    xs = [x0 + PITCH * c for c in range(6)]
+    ys = [y0 + PITCH * r for r in range(8)]
+
+    # DUMMY RING
+    for c in range(6):
+        dummy(L, xs[c], ys[0], "b")
+        dummy(L, xs[c], ys[7], "t")
+    for r in range(1, 7):
+        dummy(L, xs[0], ys[r], "l")
+        dummy(L, xs[5], ys[r], "r")
+
+    # CORE UNITS, LEFT PLATES ON METAL 4 COLUMNS
+    y_drop = y0 - 6.5
+    x_outer = xs[0] - 7.0
+    x_inner = xs[5] + UNIT + 7.0
+    if mirror:
+        x_outer, x_inner = x_inner, x_outer
+    rows = CORE[::-1] if not mirror else [row[::-1] for row in CORE[::-1]]
+    for cc in range(4):
+        x = xs[cc + 1]
+        kinds = sorted({row[cc] for row in rows}, key="AIU".index)
+        lines = {k: grid.take(x + 1.5 + 3.0 * n, x - 0.3, x + UNIT + 0.3) for n, k in enumerate(kinds)}
+        for k, xl in lines.items():
+            top = max(ys[rr + 1] for rr in range(6) if rows[rr][cc] == k) + CENTRE
+            channel.land(nets[k], xl, top, METAL4)
+        for rr in range(6):
+            k = rows[rr][cc]
+            L.via4(lines[k], ys[rr + 1] + CENTRE)
+            top_via(L, x + CENTRE, ys[rr + 1] + CENTRE + 2.5)
+            L.cap(UNIT, x, ys[rr + 1])
+
+    # RIGHT PLATE AND SUMMING NODE ON TOP METAL 2
+    # Each joiner runs down past the ring to a stack onto metal 4 below the array.
+    for net, xj in (("R", x_outer), ("S", x_inner)):
+        y_rows = [ys[rr + 1] + CENTRE + 2.5 for rr in range(6) if (rows[rr][0] == "I") == (net == "S")]
+        ends = (xs[1] + CENTRE, xs[4] + CENTRE)
+        for y in y_rows:
+            L.box(TOPMETAL2, min(xj, ends[0]) - half, y - half, max(xj, ends[1]) + half, y + half)
+        xd = grid.take(xj, xj - 1.8, xj + 1.8)
+        L.box(TOPMETAL2, xj - half, y_drop - half, xj + half, max(y_rows) + half)
+        top_drop(L, xd, y_drop)
+        channel.land(nets[net], xd, y_drop, METAL4)
+    return xs[5] + UNIT + 8.1
+
+
+def cmfb_cap(L, grid, channel, x, y, side, top, bottom):
+    """A lone cap: its top plate through an island on its right, its bottom plate below it."""
+    L.cap(side, x, y)
+    half = TOP_WIDTH / 2
+    cy = y + side / 2
+    ix = grid.take(x + side + 1.6 + half, x + side + 1.6 + half)
+    top_via(L, x + side / 2, cy)
+    L.box(TOPMETAL2, x + side / 2 - half, cy - half, ix + half, cy + half)
+    top_drop(L, ix, cy)
+    channel.land(top, ix, cy, METAL4)
+    xb = grid.take(x + side / 2, x, x + side - 0.4)
+    L.via4(xb, cy)
+    channel.land(bottom, xb, cy, METAL4)
+    return ix + half + 2.0
+
+
+def draw_sc1(L, netlist):
+    p, n = "pmosHV", "nmosHV"
+    y_clock = 0.6
+    y_rail = 13.4
+    y_dev = 15.4
+    x_pin = 0.5
+    x_n = 10.0
+    devices = switches(netlist)
+    nmos = [d for d in devices if d[1] == "sg13_hv_nmos"]
+    pmos = [d for d in devices if d[1] == "sg13_hv_pmos"]
+    x_p = x_n + SLOT * (len(nmos) + 2)
+    ports = ("AVDD VSS VBE1 VBE8 VCM OTAP OTAN OTAOP OTAON OUTP OUTN CMFB VCMB P1 P1B P2 P2B "
+             "P1D P1DB P2D P2DB SA SB SC SD RSTH RSTHB PREH PREHB CS CSB CX CXB").split()
+
+    # Clocks run below the switches and everything else above them, so no clock column
+    # runs beside an analog one. The summing nodes and the OTA inputs take the analog
+    # tracks nearest the switches, each between VSS shields, and CMFB sits between its own
+    # two caps' plates.
+    clock_tracks = ("P1D P1DB P2D P2DB CXB CX CSB CS PREHB PREH RSTHB RSTH SD SC SB SA "
+                    "P2B P2 P1B P1").split()
+    tracks = ("VSS OTAP VSS OTAN VSS sumn VSS sump VSS ra VSS rb VSS VBE1 VSS VBE8 VSS VCM VCMB "
+              "VSS lua lub laa lab VSS OTAOP OTAON VSS OUTP VSS OUTN VSS crpa crpb CMFB crnb crna "
+              "VSS").split()
+    grid = Grid(x_n)
+    clocks = Channel(L, clock_tracks, y_clock)
+    channel = Channel(L, tracks, y_dev + 5.4)
+
+    # SWITCHES
+    # Every switch sits in its own slot with its gate strap below it. Its drain and source
+    # rise on their own metal 3 columns to the channel, and its gate falls to the clocks.
+    placed = []
+    for k, (name, model, drain, gate, source, w) in enumerate(nmos + pmos):
+        x = x_n + SLOT * k if k < len(nmos) else x_p + SLOT * (k - len(nmos))
+        d = L.place(n if model == "sg13_hv_nmos" else p, w, 0.45, 1, x, y_dev)
+        placed.append(d)
+        x_gate = d.drains[0] + GATE
+        y_gate = L.gate_strap([d], -1, metal_to=x_gate + 0.15)
+        y_sd = d.y1 - 0.145
+        for x_term, y_term, net, lines in ((d.sources[0], y_sd, drain, channel),
+                                           (d.drains[0], y_sd, source, channel),
+                                           (x_gate, y_gate, gate, clocks)):
+            L.via1(x_term, y_term)
+            L.via2(x_term, y_term)
+            L.box(METAL2, x_term - PAD / 2, y_term - 0.3, x_term + PAD / 2, y_term + 0.3)   # M2.d area
+            lines.land(net, x_term, y_term, METAL3)
+
+    # WELLS, TAPS AND RAILS
+    n_row = placed[:len(nmos)]
+    p_row = placed[len(nmos):]
+    for row in (n_row, p_row):
+        L.box(THICKOX, min(d.x0 for d in row) - 0.62, min(d.y0 for d in row) - 0.62,
+              max(d.x1 for d in row) + 0.62, max(d.y1 for d in row) + 0.62)
+    n_left, n_right = n_row[0].x0 - 0.9, n_row[-1].x1 + 0.9
+    p_left, p_right = p_row[0].x0 - 1.5, p_row[-1].x1 + 1.5
+    L.box(NWELL, p_left, y_rail - 0.9, p_right, max(d.y1 for d in p_row) + 0.62)
+    L.ptap(n_left + 0.4, n_right - 0.4, y_rail - 0.25, y_rail + 0.25)
+    L.ntap(p_left + 0.9, p_right - 0.9, y_rail - 0.25, y_rail + 0.25)
+    for a, b in ((n_left, n_right), (p_left + 0.6, p_right - 0.6)):
+        L.box(METAL1, a, y_rail - 0.4, b, y_rail + 0.4)
+        L.box(METAL2, a, y_rail - 0.4, b, y_rail + 0.4)
+        for k in range(int((b - a - 1.0) / 1.0)):
+            L.via1(a + 0.5 + k, y_rail)
+    L.label(METAL2, "VSS", n_left + 0.5, y_rail)
+    L.label(METAL2, "AVDD", p_left + 1.1, y_rail)
+    x_vss = grid.take(x_n - 0.5)
+    L.via2(x_vss, y_rail)
+    channel.land("VSS", x_vss, y_rail, METAL3)
+
+    # CAP ARRAYS
+    # Half A integrates onto OUTP and half B, mirrored beside it, onto OUTN.
+    # Each array column starts 1.5 um before a free column, so it holds three of them.
+    def aligned(x):
+        return grid.x0 - 1.5 + SLOT * math.ceil((x - grid.x0 + 1.5) / SLOT)
+
+    y_array = max(channel.y.values()) + 10.0
+    x_b = array(L, grid, channel, aligned(x_n), y_array,
+                {"A": "laa", "U": "lua", "I": "OUTP", "R": "ra", "S": "sumn"}, False)
+    x = array(L, grid, channel, aligned(x_b + 14.0), y_array,
+              {"A": "lab", "U": "lub", "I": "OUTN", "R": "rb", "S": "sump"}, True)
+
+    # CMFB CAPS
+    x += 2.0
+    for side, top, bottom in ((5.72, "CMFB", "OUTP"), (8.06, "crpb", "crpa"),
+                              (8.06, "crnb", "crna"), (5.72, "CMFB", "OUTN")):
+        x = cmfb_cap(L, grid, channel, x, y_array, side, top, bottom)
+
+    # SHIELD COLUMNS
+    # A grounded metal 3 column in each gap between switches, up to the references, keeps
+    # the analog columns of neighbouring switches apart. It stops short of an array net
+    # that lands in the same gap.
+    y_top = channel.y["VCMB"] + 0.3
+    for k in range(len(placed) + 2):
+        x = grid.x0 + SLOT * (k - 1)
+        if x > placed[-1].x1:
+            break
+        top = min(y_top, channel.landings.get(round(x, 3), y_top + 1.0) - 0.8)
+        if k - 1 in grid.used and round(x, 3) not in channel.landings:
+            continue
+        L.vwire(METAL3, x, y_dev - 1.0, top)
+        for yt in channel.shields:
+            if yt < top - 0.2:
+                L.via2(x, yt)
+
+    channel.draw(x_pin, ports)
+    clocks.draw(x_pin, ports)
+
+
 # PICTURE
 def picture(library, path):
     import matplotlib
@@ -389,15 +718,19 @@ def picture(library, path):
     from matplotlib.collections import PolyCollection
 
     colours = {NWELL: "#d8d8a0", ACTIV: "#3c9c3c", GATPOLY: "#c83232", METAL1: "#3264c8",
-               METAL2: "#c8a032", METAL3: "#9b4dca"}
-    top = next(c for c in library.top_level() if c.name == "kt_ota1")
-    figure, axes = plt.subplots(figsize=(7, 7))
+               METAL2: "#c8a032", METAL3: "#9b4dca", METAL4: "#32a0a0", MIM: "#8c8c8c",
+               TOPMETAL2: "#e07020"}
+    top = library.top_level()[0]
+    x0, y0 = top.bounding_box()[0]
+    x1, y1 = top.bounding_box()[1]
+    figure, axes = plt.subplots(figsize=(7, 7 * (y1 - y0) / (x1 - x0) + 0.5))
     for layer, colour in colours.items():
         shapes = [p.points for p in top.get_polygons(layer=layer[0], datatype=layer[1])]
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.45))
     for label in top.get_labels():
         if label.texttype == 25:
-            axes.text(*label.origin, label.text, fontsize=6, ha="center", va="center")
+            axes.text(*label.origin, label.text, fontsize=6 if top.name == "kt_ota1" else 3,
+                      ha="center", va="center")
     axes.autoscale()
     axes.set_aspect("equal")
     axes.set_xlabel("um")
@@ -410,17 +743,22 @@ def main():
         kind, params, name, path = sys.argv[2:6]
         write_pcell(kind, json.loads(params), name, path)
         return
-    parser = argparse.ArgumentParser(description="Draw kt_ota1 on IHP SG13G2")
-    parser.add_argument("--out", default="build/gds/kt_ota1.gds")
+    parser = argparse.ArgumentParser(description="Draw kt_ota1 or kt_sc1 on IHP SG13G2")
+    parser.add_argument("--cell", choices=["kt_ota1", "kt_sc1"], default="kt_ota1")
+    parser.add_argument("--out")
     parser.add_argument("--png")
+    parser.add_argument("--netlist", default="spice/kt_sc1.sp")
     args = parser.parse_args()
 
     import gdstk
-    out = Path(args.out)
-    build = out.parent / "kt_ota1_pcells"
+    out = Path(args.out or f"build/gds/{args.cell}.gds")
+    build = out.parent / f"{args.cell}_pcells"
     build.mkdir(parents=True, exist_ok=True)
-    layout = Layout(gdstk, build)
-    draw(layout)
+    layout = Layout(gdstk, build, args.cell)
+    if args.cell == "kt_ota1":
+        draw(layout)
+    else:
+        draw_sc1(layout, args.netlist)
     layout.library.write_gds(str(out))
     if args.png:
         picture(layout.library, args.png)

@@ -67,19 +67,23 @@ and OSDI, Icarus Verilog, Yosys, the IHP SG13G2 kit under PDK_ROOT and `signoff`
 the machine; the script stops with a message where one is missing. CI runs `.ci/run`, which
 does the same with an empty HOME.
 
-The drawn OTA is built from its script by `make gds`, which `make test` runs first. The GDS
-is never committed.
+The drawn first integrator (kt_ota1 and kt_sc1) is built from its script by `make gds`,
+which `make test` runs first. The GDS is never committed.
 
 One conversion (82 us of the whole circuit, EN to READY) runs on one ngspice thread and
-prints its own CPU time (cpu_s). In that CI run the conversion at tt and 25 C took 3157 s
-(53 minutes) of CPU and 2763 time points per simulated microsecond, and the conversions at
-the other corners and temperatures took 2983 to 3202 s. The 0.5 ns step limit that keeps
-these runs alive costs about a fifth more than the old deck, measured side by side at tt
-and 125 C in a work-tree run of the schematic (doc/notes/newton-divergence.md). A conversion is still five times over the
-plan's 10 minutes, and the whole CI run took 55 minutes against an aim of 30. Four other
-deck settings were tried on whole conversions and none is cheaper
-(doc/notes/conversion-speed.md). `tools/speed_side_by_side.py` runs the first cut and the
-work tree side by side in one run, and has not been run on the present netlist yet.
+prints its own CPU time (cpu_s). The plan allows 10 minutes. `tools/speed_side_by_side.py`
+ran the first cut and commit 39231ae side by side in one run (tt, 125 C, schematics, one
+thread each):
+
+| netlist | CPU of one conversion | accepted time points per simulated us |
+|---|---|---|
+| first cut (04714ba) | 45.1 min | 1238 |
+| 39231ae (OTA1 chopped, DVDD-present detector) | 70.6 min | 2526 |
+
+The later netlist is slower, so the goal is not met. Its deck holds the step to 0.5 ns,
+which keeps the run alive (doc/notes/newton-divergence.md), and four other deck settings
+tried on whole conversions were no cheaper (doc/notes/conversion-speed.md). CI therefore
+takes about two hours on 8 cores, against an aim of 30 minutes.
 
 ## Sign-off
 
@@ -93,8 +97,8 @@ failing item stands in `signoff/pending`, which is where kaytherm is now.
 |---|---|
 | spice/ | one block a file: kt_bias, kt_sc1, kt_ota1, kt_sc2, kt_ota2, kt_comp, kt_ladder, kt_phases, kt_logic, and the levels kt_int1, kt_int2, kt_flash, kaytherm |
 | rtl/ | kt_digital.sv (sequencer and decimator) and kt_cosim.sv, its wrapper for d_cosim |
-| benches/ | ngspice decks and the whole-circuit benches (conversion, supply, wakeup, powerdown) |
+| benches/ | ngspice decks of the blocks (bias, OTAs, flash, offset, phases) and the whole-circuit benches (conversion, supply, wakeup, powerdown, DVDD collapse, enable and supply modes) |
 | model/ | the datasheet mapping; the error model is not built yet |
-| tools/ | gm/ID and delay tables, the kt_bias temperature sweep, the OTA1 layout script, plots, install, the crossed corners for hand runs |
+| tools/ | gm/ID and delay tables, the kt_bias temperature sweep, the first integrator's layout script (kt_ota1, kt_sc1), plots, install, the crossed corners for hand runs, the side-by-side speed run |
 | tests/ | measurement, netlist and logic tests, planted faults |
 | doc/ | datasheet, design review, design notes |

@@ -114,3 +114,7 @@ the same mismatch) gave -0.016 C, the figure without mismatch. The residual is t
 of those 2 um transmission gates, whose injected charge reaches Cint1 each cycle.
 Smaller NMOS-only right-plate switches would reduce it, at a cost in the sampling and
 integration settling that is not yet checked.
+
+The offset bench now reads one chopper period later (k = 4 to 8 after the reset cycle), because
+at slow the first period still held U1's settling from the reset (doc/notes/crossings.md). The
+seeded figures above were taken with the earlier window.

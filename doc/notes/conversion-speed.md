@@ -27,6 +27,21 @@ with the whole-circuit deck of benches/whole.py and only the named setting chang
 - A looser Newton tolerance (reltol 1e-3) or a looser truncation tolerance (xtrtol 20) lets
   a step through that later leaves the solve unable to converge.
 
+## First cut and chopped netlist side by side
+
+`tools/speed_side_by_side.py` (defaults: tt, 125 C) ran one conversion of the first cut
+(04714ba) and one of commit 39231ae (OTA1 chopped, DVDD-present detector) at the same time,
+each on its own ngspice thread of an otherwise loaded machine, both from schematics.
+
+| netlist | code | reading | CPU | accepted points per simulated us |
+|---|---|---|---|---|
+| first cut (04714ba) | 11092 | 125.079 C | 45.1 min | 1238 |
+| 39231ae | 11116 | 125.704 C | 70.6 min | 2526 |
+
+The chopped netlist accepts twice the points. Its deck holds the step to 0.5 ns
+(doc/notes/newton-divergence.md), which the first cut's deck did not, and its chopper adds
+two break-before-make edges a cycle. Its conversion ran 4252 s with 22 402 rejected points.
+
 The netlist with OTA1's chopper, the DVDD-present detector and the extracted kt_ota1 is slower still. A conversion at tt and 25 C, run by hand with `signoff sim signoff/kaytherm.toml conversion --corner tt` (four runs at once, no other load at first), had used 80 minutes of CPU without finishing when it was stopped to free the cores. The whole-circuit benches therefore get 180 minutes in signoff/kaytherm.toml.
 
 To reach 10 minutes the run needs about a fifth of today's iterations, or cheaper ones.

@@ -1,11 +1,12 @@
 # First OTA layout
 
-kt_ota1 is drawn by `tools/layout_ota1.py` from the kit's pmosHV and nmosHV PCells, each
-generated on its own by KLayout and placed with gdstk. The wiring is drawn at hand-picked
-coordinates: metal 1 for the device strips, gate straps and rails, metal 2 tracks across
-each row and metal 3 drops between rows. `make gds` writes build/gds/kt_ota1.gds, and
-`build/venv/bin/python tools/layout_ota1.py --png doc/img/kt_ota1_layout.png` redraws the
-picture. The cell is 52 by 50 um (2624 um2).
+kt_ota1 is drawn by `tools/layout_int1.py --cell kt_ota1` (the script that also draws
+kt_sc1, doc/notes/sc1-layout.md) from the kit's pmosHV and nmosHV PCells, each generated on
+its own by KLayout and placed with gdstk. The wiring is drawn at hand-picked coordinates:
+metal 1 for the device strips, gate straps and rails, metal 2 tracks across each row and
+metal 3 drops between rows. `make gds` writes build/gds/kt_ota1.gds, and
+`build/venv/bin/python tools/layout_int1.py --cell kt_ota1 --png doc/img/kt_ota1_layout.png`
+redraws the picture. The cell is 52 by 50 um (2624 um2).
 
 ![kt_ota1 layout](../img/kt_ota1_layout.png)
 
