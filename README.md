@@ -18,38 +18,43 @@ datasheet's mapping turns it into degrees.
 
 ## Results
 
-The figures below are from transistor schematics, from the run of `.ci/run` on a clean
-clone of commit a30dba3 with an empty HOME (`signoff run signoff/kaytherm.toml`, SIGNOFF
-OPEN). That netlist had no OTA1 chopper, no DVDD-present detector and no drawn OTA1, so
-the table is the baseline that the next clean-clone run replaces.
+The figures below come from the run of `.ci/run` on a clean clone of commit d3e309f with an
+empty HOME (`signoff run signoff/kaytherm.toml`). In every whole-circuit run of it, kt_ota1
+and kt_sc1 are extracted from their layout (capacitance only) and the other blocks are
+schematics with estimated wire loads. The flash seeds of that run were drawn at tt only; the
+seeded figures at slow and fast come from `signoff sim signoff/kaytherm.toml flash --corner C
+--samples 20` by hand (doc/notes/comparator-offset.md), and the flash rows now draw their
+seeds at every corner.
 
-The drawn first OTA (kt_ota1, from `tools/layout_ota1.py`) passes DRC and LVS, and on its
-extracted netlist `signoff run signoff/kt_int1.toml` in the work tree gave 74.7, 73.9 and
-75.7 dB of DC gain and 91.4, 91.3 and 91.4 deg of phase margin at tt, slow and fast, with
-the OTA biased from kt_bias.
+The drawn first integrator (kt_ota1 and kt_sc1, from `tools/layout_int1.py`) passes DRC and
+LVS, and `signoff run signoff/kt_int1.toml` in the work tree at d3e309f ended in SIGNOFF PASS
+with the extracted figures marked below.
 
-| row | limit | result | where |
-|---|---|---|---|
-| untrimmed reading error | 2.5 C | 0.209 C (-39.791 C read) | tt, -40 C |
-| untrimmed reading error | 2.5 C | 0.032 C (25.032 C read) | tt, 25 C |
-| untrimmed reading error | 2.5 C | 0.079 C (125.079 C read) | tt, 125 C |
-| reading at the other corners (agreement row, model not built) | | -40.208 C at -40 C; 126.538 C at 125 C | slow; fast |
-| AVDD current converting | 140 uA | 113.47 uA | tt, 25 C |
-| reading shift, AVDD 3.0 to 3.6 V | 0.5 C | 0 C (24.823 C at both, the same code) | tt |
-| enable to first conversion, settled | 20 us | 10.30 us at every corner | tt, slow, fast |
-| reference current within 1 % after EN | 10 us | 1.86 us | slow |
-| AVDD current, EN low | 2 uA | 0.053 uA | fast |
-| DVDD current, EN low (reported) | none | 1.40 uA | fast |
-| OTA1 DC gain | 60 dB | 74.4 dB (schematic; the row asks for the extracted OTA) | slow |
-| OTA1 phase margin | 55 deg | 90.9 deg (schematic) | fast |
-| OTA2 phase margin | 55 deg | 87.6 deg | fast |
-| flash threshold gain (own) | 0.9 to 1.1 | 0.998 to 1.002 | all |
-| flash decision time (own) | 50 ns | 26.7 ns | fast |
-| accuracy, resolution, agreement | model | not built | |
+| row | limit | result | where | view |
+|---|---|---|---|---|
+| untrimmed reading error | 2.5 C | 0.209 C (-39.791 C read) | tt, -40 C | first integrator extracted |
+| untrimmed reading error | 2.5 C | 0.032 C (25.032 C read) | tt, 25 C | first integrator extracted |
+| untrimmed reading error | 2.5 C | 0.496 C (125.496 C read) | tt, 125 C | first integrator extracted |
+| reading at the other corners (agreement row, model not built) | | -40.416 C at -40 C; 126.330 C at 125 C | slow; fast | first integrator extracted |
+| AVDD current converting | 140 uA | 114.46 uA | tt, 25 C | first integrator extracted |
+| reading shift, AVDD 3.0 to 3.6 V | 0.5 C | 0 C (24.823 C at both, the same code) | tt | first integrator extracted |
+| enable to first conversion, settled | 20 us | 8.30 us at every corner | tt, slow, fast | first integrator extracted |
+| reference current within 1 % after EN | 10 us | 1.86 us | slow | schematic |
+| AVDD current, EN low | 2 uA | 0.102 uA | fast | first integrator extracted |
+| DVDD current, EN low (reported) | none | 1.47 uA | fast | first integrator extracted |
+| OTA1 DC gain | 60 dB | 73.9 dB | slow | extracted (both configurations) |
+| OTA1 phase margin | 55 deg | 91.3 deg | slow | extracted (both configurations) |
+| OTA2 phase margin | 55 deg | 87.5 deg | fast | schematic |
+| first integrator offset, chopped (own) | none | -0.0012 C | tt, 25 C | extracted (kt_int1.toml) |
+| flash threshold gain (own) | 0.9 to 1.1 | 0.987 to 0.998 | all | schematic |
+| flash threshold error over 20 seeds (own) | 0.5 bin | 0.18 bin (tt, this run); 0.18 and 0.15 bin (slow and fast, by hand) | tt, slow, fast | schematic |
+| flash decision time (own) | 50 ns | 13.4 ns nominal; 14.1 ns worst seed by hand | fast | schematic |
+| phi1 and phi2 gaps (own) | 10 to 20 ns | 10.84 to 15.04 ns | tt, slow, fast | schematic, by hand (doc/notes/crossings.md) |
+| accuracy, resolution, agreement | model | not built | | |
 
 Rows that are not met or not built yet stand in `signoff/pending`, which CI prints. The
-model, the drawn first integrator, the logic's signoff benches and its flow are not built
-yet, so the accuracy, resolution, agreement, extracted OTA and logic rows are open.
+model, the logic's signoff benches and its flow are not built yet, so the accuracy,
+resolution, agreement and logic rows are open.
 
 ## Commands
 
@@ -82,8 +87,10 @@ thread each):
 
 The later netlist is slower, so the goal is not met. Its deck holds the step to 0.5 ns,
 which keeps the run alive (doc/notes/newton-divergence.md), and four other deck settings
-tried on whole conversions were no cheaper (doc/notes/conversion-speed.md). CI therefore
-takes about two hours on 8 cores, against an aim of 30 minutes.
+tried on whole conversions were no cheaper (doc/notes/conversion-speed.md). With the first
+integrator extracted, the CI run of d3e309f took 6570 to 6924 s of CPU for each of its six
+conversions (nine ngspice runs on 8 cores), so CI takes about three hours, against an aim
+of 30 minutes.
 
 ## Sign-off
 

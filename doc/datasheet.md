@@ -3,8 +3,9 @@
 kaytherm measures the die temperature of a PMIC on IHP SG13G2. It balances 7 delta VBE of a
 1:8 npn13G2 pair against VBE in a second-order incremental modulator over 64 cycles of a
 1 MHz clock, reads the second integrator's residue with a 3-bit flash, and returns a 14-bit
-code. Every figure below names the run that made it, and all of them come from transistor
-schematics (no layout is drawn yet) unless a row says model.
+code. Every figure below names the run that made it. They come from transistor netlists in
+which the first integrator (kt_ota1 and kt_sc1) is extracted from its layout and the other
+blocks are schematics with estimated wire loads.
 
 ## Pins
 
@@ -69,25 +70,27 @@ kt_bias, `tools/bias_sweep.py --corner tt`, drawn by `tools/plots.py`).
 
 ## Characteristics
 
-All figures are from the run of `.ci/run` on a clean clone of commit a30dba3 (`signoff run
-signoff/kaytherm.toml`, schematic).
+All figures are from the run of `.ci/run` on a clean clone of commit d3e309f (`signoff run
+signoff/kaytherm.toml`), with the first integrator extracted and the other blocks as
+schematics, unless the row says otherwise.
 
 | characteristic | tt | slow | fast | limit |
 |---|---|---|---|---|
-| untrimmed reading error at -40, 25 and 125 C (tt) | 0.209, 0.032, 0.079 C | | | 2.5 C |
-| reading at the corner's own temperature | 25.032 C at 25 C | -40.208 C at -40 C | 126.538 C at 125 C | |
-| AVDD current converting | 113.47 uA (92.49 at -40 C, 145.81 at 125 C) | 79.49 uA | 166.79 uA | 140 uA at tt, 25 C |
+| untrimmed reading error at -40, 25 and 125 C (tt) | 0.209, 0.032, 0.496 C | | | 2.5 C |
+| reading at the corner's own temperature | 25.032 C at 25 C | -40.416 C at -40 C | 126.330 C at 125 C | |
+| AVDD current converting | 114.46 uA (93.38 at -40 C, 146.90 at 125 C) | 80.46 uA | 167.91 uA | 140 uA at tt, 25 C |
 | reading shift, AVDD 3.0 to 3.6 V | 0 C (one code at both) | | | 0.5 C |
-| EN to the first conversion, settled | 10.30 us | 10.30 us | 10.30 us | 20 us |
-| output common-mode offset of int1 / int2 after wake-up | 44 / 66 mV | 39 / 62 mV | 47 / 66 mV | |
+| EN to the first conversion, settled | 8.30 us | 8.30 us | 8.30 us | 20 us |
+| output common-mode offset of int1 / int2 after wake-up | 38 / 69 mV | 40 / 64 mV | 28 / 69 mV | |
 | reference current within 1 % after EN | 1.72 us | 1.86 us | 1.52 us | 10 us |
-| AVDD current, EN low | 0.001 uA | 0.0002 uA | 0.053 uA | 2 uA |
-| DVDD current, EN low | 0.020 uA | 0.008 uA | 1.40 uA | reported |
-| OTA1 DC gain | 74.9 dB | 74.4 dB | 75.3 dB | 60 dB |
-| OTA1 phase margin | 91.0 deg | 91.1 deg | 90.9 deg | 55 deg |
-| OTA2 phase margin | 87.7 deg | 87.9 deg | 87.6 deg | 55 deg |
-| flash threshold gain, least to greatest | 0.9997 to 1.0004 | 0.9995 to 1.0018 | 0.9977 to 1.0007 | 0.9 to 1.1 |
-| comparator decision, 5 mV overdrive | 25.8 ns | 25.8 ns | 26.7 ns | 50 ns |
+| AVDD current, EN low | 0.043 uA | 0.036 uA | 0.102 uA | 2 uA |
+| DVDD current, EN low | 0.019 uA | 0.007 uA | 1.47 uA | reported |
+| OTA1 DC gain, extracted | 74.7 dB | 73.9 dB | 75.7 dB | 60 dB |
+| OTA1 phase margin, extracted | 91.4 deg | 91.3 deg | 91.4 deg | 55 deg |
+| OTA2 phase margin | 87.7 deg | 87.9 deg | 87.5 deg | 55 deg |
+| flash threshold gain, least to greatest | 0.988 to 0.998 | 0.987 to 0.998 | 0.988 to 0.998 | 0.9 to 1.1 |
+| flash threshold error, worst of 20 seeds | 0.18 bin | 0.18 bin (by hand) | 0.15 bin (by hand) | 0.5 bin |
+| comparator decision, 5 mV overdrive | 8.7 ns | 7.1 ns | 13.4 ns | 50 ns |
 
 The slow, tt and fast corners are ss at 3.0 V and -40 C, tt at 3.3 V and 25 C, and ff at
 3.6 V and 125 C, with DVDD at 1.08, 1.2 and 1.32 V. The reading steps in bins of 8 codes
@@ -105,6 +108,7 @@ the first conversion at tt and 125 C (CI run of commit b63e42d, schematic, drawn
 - At 4 uA and 125 C the sensing pair's VBE is about 0.58 V, below the 0.65 V that the kit's
   HBT model names as the lower edge of its fitted range. The readings at 125 C rest on the
   model outside that range.
-- No figure here includes device mismatch, because the transistor benches run without
-  mismatch seeds until the error model takes block runs per seed.
-- No figure includes layout parasitics beyond the wire loads estimated in each block.
+- Only the flash threshold error includes device mismatch. The other transistor benches run
+  without mismatch seeds until the error model takes block runs per seed.
+- Only the first integrator is drawn. The other blocks carry the wire loads estimated in
+  their schematics, and no wire resistance is extracted.
