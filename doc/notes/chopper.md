@@ -118,3 +118,9 @@ integration settling that is not yet checked.
 The offset bench now reads one chopper period later (k = 4 to 8 after the reset cycle), because
 at slow the first period still held U1's settling from the reset (doc/notes/crossings.md). The
 seeded figures above were taken with the earlier window.
+
+With the later window and kt_ota1 and kt_sc1 extracted, 20 seeds at tt and 25 C
+(`signoff sim signoff/kaytherm.toml offset --corner tt --samples 20`, seeds 1 to 20) gave a
+residual from -0.086 to +0.094 C (sigma 0.05 C), against -15.6 to +23.4 C held straight.
+signoff draws the seeds at the corner's own temperature only, so this run has no seeded
+figure at -40 or 125 C.
