@@ -48,3 +48,28 @@ To reach 10 minutes the run needs about a fifth of today's iterations, or cheape
 Neither can come from the deck's numerical settings alone without losing the run, so the
 goal stays open in the README. The side-by-side figure of the first cut and the present
 netlist is in the README.
+
+## Attempt 5: a step guide in place of the global step limit
+
+The points of one conversion at tt and 25 C (CI run of d3e309f, extracted core) sit at the
+0.5 ns limit in 157 742 of 210 537 steps, all outside the first 40 ns after each clock edge.
+We tried to keep short steps only there: an isolated node, not connected to the device,
+carried a 200 MHz sine gated on for 60 ns after every clock edge and for the first 10 us, so
+the truncation-error control held the step near 0.3 ns inside those windows, and the step
+limit went to 5 ns (and 10 ns in one run) elsewhere. Five whole conversions ran side by
+side by hand (tt at 25 and -40 C, slow, fast, and tt with the 10 ns limit), on the netlists of
+the same CI run.
+
+| run | CPU | accepted points | rejected points | Newton iterations |
+|---|---|---|---|---|
+| CI run, 0.5 ns limit, tt 25 C | 6788 s | 210 538 | 24 662 | 614 976 |
+| guide, 5 ns, tt 25 C | 6072 s | 169 043 | 69 051 | 635 954 |
+| guide, 10 ns, tt 25 C | 5839 s | 159 841 | 67 005 | 614 081 |
+| guide, 5 ns, tt -40 C | 6208 s | 171 603 | 70 480 | 651 753 |
+| guide, 5 ns, slow | 6165 s | 168 063 | 68 275 | 641 570 |
+| guide, 5 ns, fast | 5859 s | 167 088 | 66 981 | 616 082 |
+
+Every run went through, but the Newton iterations did not drop: the longer steps outside the
+windows were rejected almost three times as often, so the guide was not adopted. The CPU
+figures were taken with five runs at once against eight in the CI run, so they are not
+comparable one to one. The readings of these runs were not evaluated.
