@@ -24,7 +24,9 @@ def main():
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/dvdd_collapse"))
     args = parser.parse_args()
 
-    deck, _, _ = whole.build(Path(args.out), STOP_US, dvdd_wave=DVDD_WAVE)
+    # The detector and the shifters move from the collapse to the stop.
+    deck, _, _ = whole.build(Path(args.out), STOP_US, dvdd_wave=DVDD_WAVE,
+                             guard_us=[(COLLAPSE_US[0], STOP_US)])
     waves = whole.simulate(deck)
     dvdd = float(os.environ.get("SIGNOFF_DVDD", whole.kit.CORNERS[whole.corner_name()]["dvdd"]))
     time = waves["time"]

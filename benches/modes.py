@@ -26,16 +26,19 @@ CASES = {
     "pulse": dict(
         stop_us=24,
         enable_wave="pwl(0 0 0.2u 0 0.205u {dvdd} 12.55u {dvdd} 12.555u 0 12.95u 0 12.955u {dvdd})",
+        guard_us=[(12.55, 14.955)],     # EN's pulse and the bias start-up after it
         restart_after_us=12.95),
     # EN low for one cycle in the middle of the wake cycles
     "wake": dict(
         stop_us=17,
         enable_wave="pwl(0 0 0.2u 0 0.205u {dvdd} 4.55u {dvdd} 4.555u 0 5.55u 0 5.555u {dvdd})",
+        guard_us=[(4.55, 7.555)],       # EN's pulse and the bias start-up after it
         restart_after_us=5.55),
     # AVDD from 0 over 100 us with EN high; stops at 80 us, before AVDD is complete
     "ramp": dict(
         stop_us=80,
-        avdd_wave="pwl(0 0 100u {avdd_bench})"),
+        avdd_wave="pwl(0 0 100u {avdd_bench})",
+        guard_us=[(0, 80)]),            # the supply moves for the whole run
     # DVDD and EN held at 0 while AVDD is up and CLK runs
     "nodvdd": dict(
         stop_us=8,
@@ -131,7 +134,8 @@ def main():
 
     out = Path(args.out or f"build/modes_{args.case}")
     deck, _, avdd = whole.build(out, case["stop_us"], avdd_wave=case.get("avdd_wave"),
-                                dvdd_wave=case.get("dvdd_wave"), enable_wave=case.get("enable_wave"))
+                                dvdd_wave=case.get("dvdd_wave"), enable_wave=case.get("enable_wave"),
+                                guard_us=case.get("guard_us", ()))
     waves = whole.simulate(deck)
     dvdd = float(os.environ.get("SIGNOFF_DVDD", whole.kit.CORNERS[whole.corner_name()]["dvdd"]))
     time = waves["time"]

@@ -45,15 +45,13 @@ xdut avdd dvdd 0 vrefq clk en {offset} {codes} ready kaytherm
 * OUTPUT LOADS
 {loads}
 {initial}
+{guide}
 .control
 set num_threads=1
-* The logic's bridges lower trtol to 1 for the whole circuit, which xtrtol undoes. The 0.5 ns
-* step limit is what keeps the run alive: a latch or an inverter fed by the RC delay that
-* snaps inside a longer step sends Newton off to hundreds of volts, PSP103 returns NaN there,
-* and every retry starts from that iterate (doc/notes/newton-divergence.md).
+* The logic's bridges lower trtol to 1 for the whole circuit, which xtrtol undoes.
 set xtrtol=7
 save {saves}
-tran 2n {stop}u 0 0.5n uic
+tran 2n {stop}u 0 {step_limit}n uic
 rusage trantime tranpoints accept rejected traniter
 wrdata wave.txt {saves}
 .endc
@@ -66,6 +64,32 @@ SAVES = ["v(ready)"] + [f"v({net})" for net in CODE_NETS] + [
     "v(xdut.xint1.vcmb)", "v(xdut.xint1.cmfb)", "v(xdut.xint2.vcmb)", "v(xdut.xint2.cmfb)"]
 VREFQ = 1.09
 
+# STEP LIMIT
+# Keep the step at 0.5 ns wherever a node can snap, after every clock edge and while a
+# stimulus that is not tied to the clock moves. A latch or an inverter on the RC delay of
+# kt_phases that snaps inside a longer step sends Newton off to hundreds of volts, and
+# PSP103 returns NaN there (doc/notes/newton-divergence.md). Between those spans the step
+# may grow to 10 ns (doc/notes/conversion-speed.md).
+STEP_LIMIT_NS = 0.5      # whole run, where the guide is not used
+QUIET_STEP_NS = 10
+HALF_CYCLE_US = 0.5      # vclk edges sit on its multiples
+EDGE_WINDOW_NS = 60      # phases and latches have settled by then
+GUIDE_TAU_NS = 1.5       # gives steps of at most 0.5 ns
+GUIDE_PERIOD_NS = 50
+POWER_UP_US = (0, 2)     # supply ramps, EN and bias start-up
+
+# The guide node is tied to nothing in the circuit. Its voltage exp(s) has s rising and
+# falling at 1/GUIDE_TAU inside a guarded span and 0 elsewhere, so the truncation-error
+# control of its capacitor sets the step there. s is continuous to avoid rejected points.
+GUIDE = """* STEP GUIDE (numerical only, tied to no node of the circuit; see STEP LIMIT in benches/whole.py)
+.param kt_tau={tau}n kt_win={window}n kt_per={period}n kt_half={half}u
+.func kt_mod(t, l) {{t - l*floor(t/l)}}
+.func kt_tri(p, l) {{max(0, min(p, l - p))/kt_tau}}
+.func kt_in(t, a, b) {{u(t - a)*u(b - t)}}
+bguide kt_guide 0 v = exp(kt_tri(kt_mod(time, kt_per), kt_per)*({spans}) + kt_tri(kt_mod(time, kt_half), kt_win)*(1 - ({spans})))
+cguide kt_guide 0 1p
+"""
+
 
 def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "tt")
@@ -74,12 +98,39 @@ def corner_name():
 EN_RISE = 0.2e-6
 
 
+def guarded_spans(spans, stop_us):
+    """Spans in us widened to the clock edges around them, merged, and cut at the stop."""
+    widened = []
+    for start, end in sorted(spans):
+        if end <= start:
+            raise ValueError(f"guarded span {start} to {end} us is empty")
+        start = HALF_CYCLE_US * np.floor(max(start, 0) / HALF_CYCLE_US + 1e-9)
+        end = HALF_CYCLE_US * np.ceil(end / HALF_CYCLE_US - 1e-9)
+        if widened and start <= widened[-1][1]:
+            widened[-1] = (widened[-1][0], max(end, widened[-1][1]))
+        else:
+            widened.append((start, end))
+    return [(start, min(end, stop_us)) for start, end in widened if start < stop_us]
+
+
+def guide(spans, stop_us):
+    """The step guide's netlist for the guarded spans (us), or "" when they cover the run."""
+    spans = guarded_spans(spans, stop_us)
+    if spans and spans[0][0] <= 0 and spans[0][1] >= stop_us:
+        return ""
+    terms = " + ".join(f"kt_in(time, {start:g}u, {end:g}u)" for start, end in spans) or "0"
+    return GUIDE.format(tau=GUIDE_TAU_NS, window=EDGE_WINDOW_NS, period=GUIDE_PERIOD_NS,
+                        half=HALF_CYCLE_US, spans=terms)
+
+
 def build(folder, stop_us, avdd=None, offset=0, initial="", enable=True,
-          avdd_wave=None, dvdd_wave=None, enable_wave=None):
+          avdd_wave=None, dvdd_wave=None, enable_wave=None, guard_us=()):
     """Write the deck into folder; return its path, the die temperature and AVDD.
 
     The waves are ngspice source values (for example a pwl) that replace the standard
-    supply ramps and EN step; they may use the parameters avdd_bench and dvdd.
+    supply ramps and EN step; they may use the parameters avdd_bench and dvdd. guard_us
+    lists the spans (us) of the bench's own stimuli besides the power-up, where the step
+    stays at 0.5 ns between the clock edges too.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -101,6 +152,7 @@ def build(folder, stop_us, avdd=None, offset=0, initial="", enable=True,
         raise SystemExit(f"{header} has no .temp or no vdd parameter")
 
     bits = [(offset >> bit) & 1 for bit in range(10)]
+    step_guide = guide([POWER_UP_US, *guard_us], stop_us)
     deck = DECK.format(
         header=header, cells=cells, stdcells=kit.STDCELLS,
         levels="\n".join(f".include {ROOT / 'spice' / name}.sp" for name in LEVELS),
@@ -112,7 +164,8 @@ def build(folder, stop_us, avdd=None, offset=0, initial="", enable=True,
         offset=" ".join("dvdd" if bit else "0" for bit in bits),
         codes=" ".join(CODE_NETS),
         loads="\n".join(f"cl_{net} {net} 0 50f" for net in CODE_NETS + ["ready"]),
-        initial=initial, stop=stop_us, saves=" ".join(SAVES))
+        initial=initial, stop=stop_us, saves=" ".join(SAVES), guide=step_guide,
+        step_limit=QUIET_STEP_NS if step_guide else STEP_LIMIT_NS)
     path = folder / "whole.sp"
     path.write_text(deck)
     return path, float(temp.group(1)), float(avdd if avdd is not None else vdd.group(1))

@@ -26,3 +26,14 @@ def test_printed_figure():
     assert speed.printed("ready = 1\ncode = 7252\n", "code") == "7252"
     with pytest.raises(ValueError):
         speed.printed("ready = 0\n", "code")
+
+
+def test_stop_us_known_answer():
+    assert speed.stop_us("import os\nSTOP_US = 77          # READY at 75.5 us\n") == 77
+    assert speed.stop_us("STOP_US = 82\nSETTLE_NS = 200\n") == 82
+
+
+def test_stop_us_refuses_a_missing_repeated_or_garbled_line():
+    for source in ("SETTLE_NS = 200\n", "STOP_US = 77\nSTOP_US = 82\n", "STOP_US = 7x7\n"):
+        with pytest.raises(ValueError):
+            speed.stop_us(source)

@@ -13,8 +13,6 @@ sys.path.insert(0, str(ROOT / "tools"))
 import kit  # noqa: E402
 
 LEAF_CELLS = ("kt_bias", "kt_sc1", "kt_ota1", "kt_sc2", "kt_ota2", "kt_comp", "kt_ladder", "kt_phases")
-STOP_US = 82
-
 
 def data_rows(log):
     """Accepted time points of the one transient in an ngspice batch log."""
@@ -25,6 +23,14 @@ def data_rows(log):
     if rows < 1:
         raise ValueError("the log gives no time point")
     return rows
+
+
+def stop_us(source):
+    """The simulated length of one conversion, read off the STOP_US line of benches/conversion.py."""
+    found = re.findall(r"^STOP_US = (\d+(?:\.\d+)?)\b", source, re.M)
+    if len(found) != 1:
+        raise ValueError(f"the bench has {len(found)} STOP_US lines, not one")
+    return float(found[0])
 
 
 def printed(output, name):
@@ -90,7 +96,8 @@ def main():
             sys.exit(f"{name}: the conversion failed, see {folder / 'conversion.log'}")
         rows = data_rows((folder / "run" / "ngspice.log").read_text())
         results[name] = (printed(output, "code"), printed(output, "reading_c"),
-                         usage.ru_utime + usage.ru_stime, rows / STOP_US)
+                         usage.ru_utime + usage.ru_stime,
+                         rows / stop_us((trees[name] / "benches" / "conversion.py").read_text()))
 
     print(f"{args.corner} at {args.temp:g} C, schematic, both runs at once, one ngspice thread each")
     print("| netlist | code | reading | CPU | accepted time points per us |")

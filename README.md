@@ -75,7 +75,7 @@ does the same with an empty HOME.
 The drawn first integrator (kt_ota1 and kt_sc1) is built from its script by `make gds`,
 which `make test` runs first. The GDS is never committed.
 
-One conversion (82 us of the whole circuit, EN to READY) runs on one ngspice thread and
+One conversion (77 us of the whole circuit, EN to READY) runs on one ngspice thread and
 prints its own CPU time (cpu_s). The plan allows 10 minutes. `tools/speed_side_by_side.py`
 ran the first cut and commit 39231ae side by side in one run (tt, 125 C, schematics, one
 thread each):
@@ -85,12 +85,13 @@ thread each):
 | first cut (04714ba) | 45.1 min | 1238 |
 | 39231ae (OTA1 chopped, DVDD-present detector) | 70.6 min | 2526 |
 
-The later netlist is slower, so the goal is not met. Its deck holds the step to 0.5 ns,
-which keeps the run alive (doc/notes/newton-divergence.md), and four other deck settings
-tried on whole conversions were no cheaper (doc/notes/conversion-speed.md). With the first
-integrator extracted, the CI run of d3e309f took 6570 to 6924 s of CPU for each of its six
-conversions (nine ngspice runs on 8 cores), so CI takes about three hours, against an aim
-of 30 minutes.
+The later netlist is slower. Its deck must hold the step to 0.5 ns where a node can snap
+(doc/notes/newton-divergence.md). Since attempt 6 of doc/notes/conversion-speed.md the deck
+does so only after each clock edge and during the power-up and the benches' own stimuli, and
+lets the step grow to 10 ns in between. On the netlist of the CI run of d3e309f (first
+integrator extracted), run by hand at once on 8 cores, this took one 82 us conversion from
+6788 s of CPU (the CI run, tt, 25 C) to 3495 to 3861 s at every corner, with the same codes.
+The 10-minute goal is still not met.
 
 ## Sign-off
 

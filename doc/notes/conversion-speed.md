@@ -73,3 +73,41 @@ Every run went through, but the Newton iterations did not drop: the longer steps
 windows were rejected almost three times as often, so the guide was not adopted. The CPU
 figures were taken with five runs at once against eight in the CI run, so they are not
 comparable one to one. The readings of these runs were not evaluated.
+
+## Attempt 6: a guide that rises and falls exponentially
+
+The sine of attempt 5 was at fault, not the windows. Run alone, with no circuit, it held the
+step near 0.16 ns inside every window and had 27 766 of 94 875 points rejected in 20 us,
+because its truncation error swings with the phase of the sine. The guide now carries
+exp(s), where s rises and falls linearly at 1/1.5 ns inside a guarded span and is 0 elsewhere.
+Its truncation error is then a fixed fraction of its value, so the step sits at 0.5 ns with
+no rejections except at the corners of s. The guarded spans are the first 2 us (supply ramp,
+EN, bias start-up), 60 ns after every clock edge, and a bench's own stimuli (the EN pulses of
+the mode benches, the DVDD collapse onward). Elsewhere the step limit is 10 ns. The AVDD ramp
+bench is guarded throughout and keeps the plain 0.5 ns limit.
+
+Alone, over 20 us of guide with 1 MHz edges, the step stays under 0.51 ns inside every
+window, and between the windows it is 10 ns. tests/test_guide.py checks both on a short run.
+
+Whole conversions of the netlist of the CI run of d3e309f (extracted core), 82 us each, all
+started at once and run by hand with `benches/whole.py`, seven ngspice runs and a block bench
+sharing the 8 cores:
+
+| run | code | reading | AVDD current | CPU | accepted points | rejected points | Newton iterations |
+|---|---|---|---|---|---|---|---|
+| CI run of d3e309f, 0.5 ns limit, tt 25 C | 7252 | 25.032 C | 114.46 uA | 6788 s | 210 538 | 24 662 | 614 976 |
+| guide, tt 25 C | 7252 | 25.032 C | 114.46 uA | 3720 s | 83 910 | 26 105 | 367 380 |
+| guide, tt -40 C | 4764 | -39.791 C | 93.38 uA | 3861 s | 85 748 | 26 824 | 378 574 |
+| guide, tt 125 C | 11108 | 125.496 C | 146.89 uA | 3495 s | 80 183 | 23 829 | 344 438 |
+| guide, slow | 4740 | -40.416 C | 80.46 uA | 3774 s | 83 474 | 25 990 | 370 549 |
+| guide, fast | 11140 | 126.330 C | 167.90 uA | 3578 s | 82 238 | 24 203 | 351 413 |
+| guide, tt 25 C, AVDD 3.6 V | 7244 | 24.823 C | 119.10 uA | 3740 s | 84 403 | 25 714 | 368 262 |
+
+Every code is the one of the CI run at the same corner, and every AVDD current is within
+0.01 uA. The guide cuts the Newton iterations by 40 % and the CPU by 43 to 47 %. The deck
+with the guide is kept. The conversion also stops at 77 us now, because READY rises at
+75.5 us at every corner, which saves another 6 %.
+
+One conversion still costs about an hour of CPU against the plan's 10 minutes. Most of what
+is left is inside the windows, where the phase edges and the latches need steps of 3 to
+100 ps, and in the 2 us of power-up.
