@@ -88,9 +88,16 @@ thread each):
 The later netlist is slower. Its deck must hold the step to 0.5 ns where a node can snap
 (doc/notes/newton-divergence.md). Since attempt 6 of doc/notes/conversion-speed.md the deck
 does so only after each clock edge and during the power-up and the benches' own stimuli, and
-lets the step grow to 10 ns in between. On the netlist of the CI run of d3e309f (first
-integrator extracted), run by hand at once on 8 cores, this took one 82 us conversion from
-6788 s of CPU (the CI run, tt, 25 C) to 3495 to 3861 s at every corner, with the same codes.
+lets the step grow to 10 ns in between. Both decks ran side by side in one batch by hand,
+on the netlist of the CI run of d3e309f (first integrator extracted, 82 us each, 8 busy
+cores):
+
+| deck | corner | code | CPU of one conversion | accepted time points per simulated us |
+|---|---|---|---|---|
+| 0.5 ns step limit throughout | tt, 25 C | 7252 | 7141 s | 2568 |
+| step guide | tt, 25 C | 7252 | 3720 s | 1023 |
+| step guide | tt at -40 and 125 C, slow, fast | same as the CI run | 3495 to 3861 s | 978 to 1046 |
+
 The 10-minute goal is still not met.
 
 ## Sign-off

@@ -96,6 +96,7 @@ sharing the 8 cores:
 | run | code | reading | AVDD current | CPU | accepted points | rejected points | Newton iterations |
 |---|---|---|---|---|---|---|---|
 | CI run of d3e309f, 0.5 ns limit, tt 25 C | 7252 | 25.032 C | 114.46 uA | 6788 s | 210 538 | 24 662 | 614 976 |
+| 0.5 ns limit, tt 25 C, in the same batch | 7252 | 25.032 C | 114.46 uA | 7141 s | 210 538 | 24 662 | 614 976 |
 | guide, tt 25 C | 7252 | 25.032 C | 114.46 uA | 3720 s | 83 910 | 26 105 | 367 380 |
 | guide, tt -40 C | 4764 | -39.791 C | 93.38 uA | 3861 s | 85 748 | 26 824 | 378 574 |
 | guide, tt 125 C | 11108 | 125.496 C | 146.89 uA | 3495 s | 80 183 | 23 829 | 344 438 |
@@ -104,7 +105,9 @@ sharing the 8 cores:
 | guide, tt 25 C, AVDD 3.6 V | 7244 | 24.823 C | 119.10 uA | 3740 s | 84 403 | 25 714 | 368 262 |
 
 Every code is the one of the CI run at the same corner, and every AVDD current is within
-0.01 uA. The guide cuts the Newton iterations by 40 % and the CPU by 43 to 47 %. The deck
+0.01 uA. At tt and 25 C the differential outputs of the two integrators, taken 5 ns before
+the falling clock edges from 10 to 75 us, differ from those of the 0.5 ns run of the same
+batch by at most 0.06 mV (U1) and 1.0 mV (U2). The guide cuts the Newton iterations by 40 % and the CPU by 43 to 47 %. The deck
 with the guide is kept. The conversion also stops at 77 us now, because READY rises at
 75.5 us at every corner, which saves another 6 %.
 
