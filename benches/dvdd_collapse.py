@@ -13,6 +13,7 @@ COLLAPSE_US = (15, 16)      # DVDD falls to 0, inside the first conversion
 CONVERTING_US = (12, 14)    # reference window before the collapse
 AFTER_US = 20               # the current is taken this long after DVDD has gone
 WINDOW_US = 2
+GUARD_AFTER_US = 3          # step held short this long after DVDD has gone
 STOP_US = COLLAPSE_US[1] + AFTER_US + WINDOW_US / 2
 
 # EN stays driven high through the collapse, the harder case for the AVDD-side shifters.
@@ -24,9 +25,8 @@ def main():
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/dvdd_collapse"))
     args = parser.parse_args()
 
-    # The detector and the shifters move from the collapse to the stop.
     deck, _, _ = whole.build(Path(args.out), STOP_US, dvdd_wave=DVDD_WAVE,
-                             guard_us=[(COLLAPSE_US[0], STOP_US)])
+                             guard_us=[(COLLAPSE_US[0], COLLAPSE_US[1] + GUARD_AFTER_US)])
     waves = whole.simulate(deck)
     dvdd = float(os.environ.get("SIGNOFF_DVDD", whole.kit.CORNERS[whole.corner_name()]["dvdd"]))
     time = waves["time"]
