@@ -114,3 +114,10 @@ with the guide is kept. The conversion also stops at 77 us now, because READY ri
 One conversion still costs about an hour of CPU against the plan's 10 minutes. Most of what
 is left is inside the windows, where the phase edges and the latches need steps of 3 to
 100 ps, and in the 2 us of power-up.
+
+In the clean-clone CI run of d5a85dc (77 us, eight benches at once) the six conversions took
+3488 to 3763 s of CPU with the codes above, the two supply conversions 3620 and 3676 s, the
+wake-up runs 1003 to 1309 s and the DVDD collapse runs 748 to 788 s, and `.ci/run` took 5501 s
+in all. The AVDD ramp bench keeps the 0.5 ns limit for its whole 80 us, because its supply
+moves throughout. It would start only after the conversions and end past CI's 7200 s, so it
+is run by hand and stands in signoff/pending.
