@@ -98,7 +98,7 @@ cores):
 | step guide | tt, 25 C | 7252 | 3720 s | 1023 |
 | step guide | tt at -40 and 125 C, slow, fast | same as the CI run | 3495 to 3861 s | 978 to 1046 |
 
-In the clean-clone CI run of d5a85dc, with the conversion stopped at 77 us, the six
+In the clean-clone CI run of d5a85dc (first integrator extracted, the rest schematic), with the conversion stopped at 77 us, the six
 conversions took 3488 to 3763 s of CPU each and the whole of `.ci/run` took 5501 s on 8
 cores. The AVDD ramp bench is run by hand and is not part of that run (signoff/pending).
 The 10-minute goal is still not met.
