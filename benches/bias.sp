@@ -8,6 +8,8 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 pwl(0 {dvdd} 35u {dvdd} 36u 0 60u 0 340u 1.4)
 ven en_src 0 pwl(0 0 1u 0 1.005u {dvdd} 58u {dvdd} 58.005u 0)
 ren en_src en 1k
+vq vrefq_src 0 1.09
+rq vrefq_src vrefq 1k
 
 * LOADS
 * OTA and comparator bias diodes, each through an ammeter
@@ -30,7 +32,23 @@ cl8 vbe8 0 2p
 clcm vcm 0 1p
 clok ok 0 10f
 
-xdut avdd dvdd 0 en vbe1 vbe8 vcm o1 o2 c1 c2 c3 c4 c5 c6 c7 enh ok dvok kt_bias
+xdut avdd dvdd 0 en vbe1 vbe8 vcm o1 o2 c1 c2 c3 c4 c5 c6 c7 enh ok dvok vrefq kt_bias
+
+* AVDD TRIP
+* A second instance with EN high sees AVDD fall from the corner's level through the trip
+* window at 4 mV/us and rise back, during the second run.
+vavdt avdt 0 pwl(0 {vdd} 20u {vdd} 30u 2.9 130u 2.5 230u 2.9 240u {vdd})
+vdvdt dvdt 0 {dvdd}
+vent ent 0 {dvdd}
+xtl1 avdt o1t bias_load
+xtl2 avdt o2t bias_load
+xtc1 avdt c1t bias_load
+xtc4 avdt c4t bias_load
+xtrip avdt dvdt 0 ent vbe1t vbe8t vcmt o1t o2t c1t c2t c3t c4t c5t c6t c7t enht okt dvokt vrefq kt_bias
+clt1 vbe1t 0 2p
+clt8 vbe8t 0 2p
+cltcm vcmt 0 1p
+cltok okt 0 10f
 
 .control
 tran 10n 30u
@@ -67,6 +85,16 @@ let collapse_ua = -iavdd*1e6
 echo "collapse_ua = $&collapse_ua"
 echo "collapse_dvok_v = $&collapse_dvok_v"
 meas tran dvok_on_v find v(dvdd) when v(dvok)=1.5 rise=1
+meas tran trip_fall_v find v(avdt) when v(okt)={dvdd/2} fall=1 td=25u
+meas tran trip_rise_v find v(avdt) when v(okt)={dvdd/2} rise=1 td=130u
+meas tran ok_before_v min v(okt) from=10u to=20u
+let ok_level = 0.9*v(dvdt)[0]
+if ok_before_v > ok_level
+  echo "trip_fall_v = $&trip_fall_v"
+  echo "trip_rise_v = $&trip_rise_v"
+  let hysteresis_mv = (trip_rise_v - trip_fall_v)*1e3
+  echo "hysteresis_mv = $&hysteresis_mv"
+end
 
 .endc
 .end

@@ -2,14 +2,18 @@
 """Enable and supply mode cases of the whole circuit: does READY ever stand over a wrong CODE?"""
 import argparse
 import os
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
+import supply  # noqa: E402
 import whole  # noqa: E402
+from model import mapping  # noqa: E402
 
 WAKE = 6                # wake cycles of the logic
 CONVERSION = 65         # a reset cycle and 64 integration cycles
@@ -17,10 +21,10 @@ SETTLE_NS = 200         # CODE is read this long after READY rises
 RESET_NS = 50           # READY must have fallen this soon after EN or bias_ok
 
 # CASES
-# None of them runs to a READY: each stops a few cycles after the logic has started again,
-# so they show that READY stays low and that the wake count restarted, not that the next
-# conversion is right. A READY sooner than WAKE + 65 cycles after the last release of the
-# logic's reset, or over CODE = 0, counts as a wrong CODE.
+# Only the AVDD ramp runs to a READY. The others stop a few cycles after the logic has
+# started again, so they show that READY stays low and that the wake count restarted, not
+# that the next conversion is right. A READY sooner than WAKE + 65 cycles after the last
+# release of the logic's reset, or over CODE = 0, counts as a wrong CODE.
 CASES = {
     # EN low for 400 ns between a rising and a falling clock edge, during the first conversion
     "pulse": dict(
@@ -34,11 +38,13 @@ CASES = {
         enable_wave="pwl(0 0 0.2u 0 0.205u {dvdd} 4.55u {dvdd} 4.555u 0 5.55u 0 5.555u {dvdd})",
         guard_us=[(4.55, 7.555)],       # EN's pulse and the bias start-up after it
         restart_after_us=5.55),
-    # AVDD from 0 over 100 us with EN high; stops at 80 us, before AVDD is complete
+    # AVDD from 0 over 20 us with EN high, on to the first READY, against a conversion at
+    # the full supply run beside it
     "ramp": dict(
-        stop_us=80,
-        avdd_wave="pwl(0 0 100u {avdd_bench})",
-        guard_us=[(0, 80)]),            # the supply moves for the whole run
+        stop_us=95,
+        avdd_wave="pwl(0 0 20u {avdd_bench})",
+        guard_us=[(0, 20)],             # the supply moves
+        full_supply=True),
     # DVDD and EN held at 0 while AVDD is up and CLK runs
     "nodvdd": dict(
         stop_us=8,
@@ -46,7 +52,7 @@ CASES = {
         enable_wave="0",
         current_window_us=(4, 8)),
 }
-RAMP_US = 100
+RAMP_US = 20
 
 
 def clock_period(time, clock, supply):
@@ -133,6 +139,11 @@ def main():
     case = CASES[args.case]
 
     out = Path(args.out or f"build/modes_{args.case}")
+    full = None
+    if case.get("full_supply"):
+        full = subprocess.Popen([sys.executable, str(Path(__file__).resolve().parent / "conversion.py"),
+                                 "--out", str(out / "full_supply")],
+                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     deck, _, avdd = whole.build(out, case["stop_us"], avdd_wave=case.get("avdd_wave"),
                                 dvdd_wave=case.get("dvdd_wave"), enable_wave=case.get("enable_wave"),
                                 guard_us=case.get("guard_us", ()))
@@ -152,12 +163,25 @@ def main():
                                                 avdd, RAMP_US * 1e-6)
             figures["bias_ok_avdd_v"] = f"{ok_level:.3f}"
             figures["start_avdd_v"] = f"{start_level:.3f}"
+        if full is not None:
+            ready_at = measure.first_crossing(time, waves["v(ready)"], dvdd / 2, rising=True)
+            code = measure.decode_word([measure.sample(time, wave, ready_at + SETTLE_NS * 1e-9)
+                                        for wave in codes], dvdd)
+            figures["code"] = f"{code}"
+            figures["reading_c"] = f"{mapping.temperature(code):.3f}"
         if "current_window_us" in case:
             start, stop = (value * 1e-6 for value in case["current_window_us"])
             iavdd = -measure.mean_current(time, waves["i(vavdd)"], start, stop)
             figures["iavdd_ua"] = f"{iavdd * 1e6:.4f}"
     except measure.MeasureError as error:
         sys.exit(f"mode case {args.case} failed: {error}")
+    if full is not None:
+        output, errors = full.communicate()
+        if full.returncode != 0:
+            sys.exit(f"the full-supply conversion failed: {errors.strip()}")
+        reference = supply.reading_of(output)
+        figures["full_supply_reading_c"] = f"{reference:.3f}"
+        figures["reading_shift_c"] = f"{float(figures['reading_c']) - reference:.3f}"
     for name, value in figures.items():
         print(f"{name} = {value}")
 

@@ -42,11 +42,14 @@ vchop chop 0 pwl(0 0 3.5015u 0 3.5017u {dvdd} 5.5015u {dvdd} 5.5017u 0 7.5015u 0
 vvz vz 0 0
 vfl fl 0 0
 vvh vh 0 0
+* VREFQ for the supply monitor of kt_bias, the ladder's reference level through its source resistance
+vq vrefq_src 0 1.09
+rq vrefq_src vrefq 1k
 
 * DEVICE
 * Both branches sample VBE1, so the only charge left is the offset.
 xbias avdd dvdd 0 en vbe1 vbe8 vcm ibo1 ibo2 ibc1 ibc2 ibc3 ibc4 ibc5 ibc6 ibc7 enh bias_ok
-+ dvok kt_bias
++ dvok vrefq kt_bias
 xphases avdd dvdd 0 clk run rst pre vz fl vh p1 p1b p2 p2b p1d p1db p2d p2db sa sb sc sd
 + rsth rsthb preh prehb ckm ckf chop dvok cs csb cx cxb kt_phases
 xint1 avdd 0 vbe1 vbe1 vcm ibo1 u1p u1n p1 p1b p2 p2b p1d p1db p2d p2db sa sb sc sd

@@ -44,7 +44,7 @@ cw_out out 0 50f
 * Each copy has its own kt_bias, so both copies sit at the same operating point.
 .subckt int2_loop avdd dvdd ref params: vi=0 ii=0
 xbias avdd dvdd 0 dvdd vbe1 vbe8 vcm ibo1 ibo2 ibc1 ibc2 ibc3 ibc4 ibc5 ibc6 ibc7 enh bias_ok
-+ dvok kt_bias
++ dvok ref kt_bias
 vib ibias ibo2 0
 xdut avdd 0 inp inn outp outn cmfb vcmb ibias kt_ota2
 xl1 avdd ibo1 ota1_ref

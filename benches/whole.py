@@ -46,6 +46,7 @@ xdut avdd dvdd 0 vrefq clk en {offset} {codes} ready kaytherm
 {loads}
 {initial}
 {guide}
+.option klu
 .control
 set num_threads=1
 * The logic's bridges lower trtol to 1 for the whole circuit, which xtrtol undoes.
@@ -192,6 +193,34 @@ def run_cost(log):
     return cost
 
 
+PROGRESS_US = 5
+REFERENCE = re.compile(rb"Reference value\s*:\s*(\S+)")
+
+
+def simulated_time(text):
+    """Last simulated time (s) that ngspice reported in its log, or None."""
+    found = REFERENCE.findall(text)
+    return float(found[-1]) if found else None
+
+
+def report_progress(run, log_path, poll_s=5.0):
+    """Wait for ngspice and say on stderr how far it has simulated, every PROGRESS_US."""
+    shown = 0
+    while True:
+        try:
+            run.wait(timeout=poll_s)
+            return
+        except subprocess.TimeoutExpired:
+            pass
+        with open(log_path, "rb") as log:
+            log.seek(max(0, log_path.stat().st_size - 4096))
+            now = simulated_time(log.read())
+        if now is not None and now * 1e6 >= shown + PROGRESS_US:
+            shown = PROGRESS_US * int(now * 1e6 / PROGRESS_US)
+            cycle = max(0, int((now * 1e6 - HALF_CYCLE_US) // 1) + 1)
+            print(f"whole: {shown} us simulated, clock cycle {cycle}", file=sys.stderr, flush=True)
+
+
 def simulate(deck):
     """Run ngspice on one thread in the deck's folder; return the waves by name."""
     folder = deck.parent
@@ -201,16 +230,22 @@ def simulate(deck):
     (folder / LOGIC).parent.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(logic, folder / LOGIC)
 
-    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    init = ["set num_threads=1", "set ng_nomodcheck"]
     init += [f"osdi {kit.OSDI / name}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
     init += [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), HOME=str(folder))
     with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=env)
+        run = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                               stderr=subprocess.STDOUT, env=env)
+        try:
+            report_progress(run, folder / "ngspice.log")
+        except BaseException:
+            run.kill()
+            run.wait()
+            raise
     wave = folder / "wave.txt"
-    if result.returncode != 0 or not wave.exists():
+    if run.returncode != 0 or not wave.exists():
         raise SystemExit(f"ngspice failed, see {folder / 'ngspice.log'}")
     data = np.loadtxt(wave)
     if data.ndim != 2 or data.shape[1] != 2 * len(SAVES):

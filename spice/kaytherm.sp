@@ -3,7 +3,7 @@
 
 * BIAS
 xbias AVDD DVDD VSS EN vbe1 vbe8 vcm ibo1 ibo2 ibc1 ibc2 ibc3 ibc4 ibc5 ibc6 ibc7 enh bias_ok
-+ dvok kt_bias
++ dvok VREFQ kt_bias
 
 * INTEGRATORS
 xint1 AVDD VSS vbe1 vbe8 vcm ibo1 u1p u1n p1 p1b p2 p2b p1d p1db p2d p2db sa sb sc sd

@@ -1,5 +1,5 @@
 .subckt kt_bias AVDD DVDD VSS EN VBE1 VBE8 VCM IBO1 IBO2 IBC1 IBC2 IBC3 IBC4 IBC5 IBC6 IBC7 ENH BIAS_OK
-+ DVOK
++ DVOK VREFQ
 
 * DVDD-PRESENT DETECTOR
 * A weak PMOS stack pulls dsense up against an NMOS whose gate is DVDD, so DVOK rises between
@@ -160,13 +160,34 @@ xmoks okm enbh AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u 
 xmok okb VSS okm AVDD sg13_hv_pmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; about 1 uA, a tenth of the detector
 xmod okb vcmr VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmor okb ENH AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; disabled: not ok
-* AVDD inverter, then two DVDD inverters that shift the level down
-xmk1p okh okb AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* AVDD NOR of okb and avlow, then two DVDD inverters that shift the level down
+xmk1p okp okb AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; two in series, twice the inverter
+xmk1q okh avlow okp AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmk1n okh okb VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmk1m okh avlow VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmk2p okl okh DVDD DVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmk2n okl okh VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmk3p BIAS_OK okl DVDD DVDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmk3n BIAS_OK okl VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* AVDD MONITOR
+* AVDD/2.50 against VREFQ, so bias_ok rises at 2.73 V and, with the top segment shorted once
+* AVDD is good, falls at 2.67 V. Only the divider's ratio and the pair's offset set the trip,
+* never a process corner. Note that a missing VREFQ reads as a good supply.
+xrdh AVDD dvh VSS rhigh w=0.5u l=110u b=0   ; 0.36 MOhm, shorted once good: 60 mV of hysteresis
+xrdt dvh dvt VSS rhigh w=0.5u l=100u b=28   ; 9.5 MOhm
+xrdb dvt dvb VSS rhigh w=0.5u l=100u b=19   ; 6.5 MOhm, 0.2 uA through the string at 3.3 V
+xmde dvb ENH VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; divider off when disabled
+xmdh dvh avlow AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; hysteresis switch
+* PMOS pair on VREFQ and the tap, NMOS mirror load, common-source second stage. At a low AVDD
+* the VREFQ side is cut off first, so avlow stays high all the way down.
+xmvt avt vgp AVDD AVDD sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; a twelfth of the core unit, 0.08 uA
+xmva ava dvt avt AVDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 16 um2, about 2 mV of offset, 5 mV at AVDD
+xmvb avd VREFQ avt AVDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; matched to xmva
+xmvc ava ava VSS VSS sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; long, for matching
+xmvd avd ava VSS VSS sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmvs avlow avd VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; avd high means AVDD above the trip
+xmvl avlow vgp AVDD AVDD sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 0.04 uA pull-up, AVDD low until shown good
 
 * WIRE LOADS
 cw1 vgp VSS 30f   ; wire load
@@ -175,4 +196,6 @@ cw3 VBE1 VSS 20f   ; wire load
 cw4 VBE8 VSS 20f   ; wire load
 cw5 VCM VSS 50f   ; wire load
 cw6 vcmr VSS 10f   ; wire load
+cw7 dvt VSS 10f   ; wire load
+cw8 avlow VSS 5f   ; wire load
 .ends kt_bias

@@ -8,6 +8,9 @@
 + CODE10 CODE11 CODE12 CODE13 READY RUN RST PRE VZ FL CHOP
 
 * INPUT BUFFERS
+* Only the lines between the logic and the analog blocks have stdcell buffers, so those
+* blocks see real 1.2 V edges and loads. OFFSET, CODE and READY go to and from the bench
+* through the bridges alone, because every PSP103 device costs time at each step.
 xin_clk clk_b CLK DVDD VSS sg13g2_buf_1
 xin_en en_b EN DVDD VSS sg13g2_buf_1
 xin_bias bias_ok_b BIAS_OK DVDD VSS sg13g2_buf_1
@@ -18,16 +21,6 @@ xin_c4 c4_b C4 DVDD VSS sg13g2_buf_1
 xin_c5 c5_b C5 DVDD VSS sg13g2_buf_1
 xin_c6 c6_b C6 DVDD VSS sg13g2_buf_1
 xin_c7 c7_b C7 DVDD VSS sg13g2_buf_1
-xin_off0 off0_b OFF0 DVDD VSS sg13g2_buf_1
-xin_off1 off1_b OFF1 DVDD VSS sg13g2_buf_1
-xin_off2 off2_b OFF2 DVDD VSS sg13g2_buf_1
-xin_off3 off3_b OFF3 DVDD VSS sg13g2_buf_1
-xin_off4 off4_b OFF4 DVDD VSS sg13g2_buf_1
-xin_off5 off5_b OFF5 DVDD VSS sg13g2_buf_1
-xin_off6 off6_b OFF6 DVDD VSS sg13g2_buf_1
-xin_off7 off7_b OFF7 DVDD VSS sg13g2_buf_1
-xin_off8 off8_b OFF8 DVDD VSS sg13g2_buf_1
-xin_off9 off9_b OFF9 DVDD VSS sg13g2_buf_1
 
 * LOGIC
 * Both thresholds sit at DVDD/2 so that a clock edge never passes through an
@@ -36,8 +29,8 @@ xin_off9 off9_b OFF9 DVDD VSS sg13g2_buf_1
 .model kt_logic_out dac_bridge(out_low=0 out_high={dvdd} out_undef={dvdd/2} input_load=1f
 + t_rise=100p t_fall=100p)
 
-ain [clk_b en_b bias_ok_b c1_b c2_b c3_b c4_b c5_b c6_b c7_b off0_b off1_b off2_b off3_b
-+ off4_b off5_b off6_b off7_b off8_b off9_b]
+ain [clk_b en_b bias_ok_b c1_b c2_b c3_b c4_b c5_b c6_b c7_b OFF0 OFF1 OFF2 OFF3
++ OFF4 OFF5 OFF6 OFF7 OFF8 OFF9]
 + [d_clk d_en d_bias_ok d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_off0 d_off1 d_off2 d_off3
 + d_off4 d_off5 d_off6 d_off7 d_off8 d_off9] kt_logic_in
 
@@ -48,25 +41,10 @@ alogic [d_clk d_en d_bias_ok d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_off0 d_off1 d_
 
 aout [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8 d_code9 d_code10
 + d_code11 d_code12 d_code13 d_ready d_run d_rst d_pre d_vz d_fl d_chop]
-+ [code0_a code1_a code2_a code3_a code4_a code5_a code6_a code7_a code8_a code9_a code10_a
-+ code11_a code12_a code13_a ready_a run_a rst_a pre_a vz_a fl_a chop_a] kt_logic_out
++ [CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 CODE10
++ CODE11 CODE12 CODE13 READY run_a rst_a pre_a vz_a fl_a chop_a] kt_logic_out
 
-* OUTPUT BUFFERS
-xout_code0 CODE0 code0_a DVDD VSS sg13g2_buf_2
-xout_code1 CODE1 code1_a DVDD VSS sg13g2_buf_2
-xout_code2 CODE2 code2_a DVDD VSS sg13g2_buf_2
-xout_code3 CODE3 code3_a DVDD VSS sg13g2_buf_2
-xout_code4 CODE4 code4_a DVDD VSS sg13g2_buf_2
-xout_code5 CODE5 code5_a DVDD VSS sg13g2_buf_2
-xout_code6 CODE6 code6_a DVDD VSS sg13g2_buf_2
-xout_code7 CODE7 code7_a DVDD VSS sg13g2_buf_2
-xout_code8 CODE8 code8_a DVDD VSS sg13g2_buf_2
-xout_code9 CODE9 code9_a DVDD VSS sg13g2_buf_2
-xout_code10 CODE10 code10_a DVDD VSS sg13g2_buf_2
-xout_code11 CODE11 code11_a DVDD VSS sg13g2_buf_2
-xout_code12 CODE12 code12_a DVDD VSS sg13g2_buf_2
-xout_code13 CODE13 code13_a DVDD VSS sg13g2_buf_2
-xout_ready READY ready_a DVDD VSS sg13g2_buf_2
+* OUTPUT BUFFERS TO THE ANALOG BLOCKS
 xout_run RUN run_a DVDD VSS sg13g2_buf_4
 xout_rst RST rst_a DVDD VSS sg13g2_buf_4
 xout_pre PRE pre_a DVDD VSS sg13g2_buf_4

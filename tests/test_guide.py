@@ -98,3 +98,19 @@ def test_guide_rises_at_its_e_fold_time(guide_run):
     expected = whole.EDGE_WINDOW_NS / 2 / whole.GUIDE_TAU_NS
     assert math.log(np.interp(peak_at, time, volts)) == pytest.approx(expected, rel=0.02)
     assert np.interp(3.3e-6, time, volts) == pytest.approx(1.0)
+
+
+# PROGRESS
+
+def test_simulated_time_is_the_last_reference():
+    log = b"Initial Transient Solution\n Reference value :  7.22235e-07\r Reference value :  1.47781e-05\r\n"
+    assert whole.simulated_time(log) == pytest.approx(1.47781e-05)
+
+
+def test_simulated_time_without_reference_is_none():
+    assert whole.simulated_time(b"Circuit: kaytherm whole circuit\n") is None
+
+
+def test_garbled_reference_fails():
+    with pytest.raises(ValueError):
+        whole.simulated_time(b" Reference value :  7.2e-0x7\r")

@@ -27,7 +27,8 @@ xlc4 avdd c4 load
 xlc5 avdd c5 load
 xlc6 avdd c6 load
 xlc7 avdd c7 load
-xb avdd dvdd 0 en vbe1 vbe8 vcm o1 o2 c1 c2 c3 c4 c5 c6 c7 enh ok dvok kt_bias
+vq vrefq 0 1.09
+xb avdd dvdd 0 en vbe1 vbe8 vcm o1 o2 c1 c2 c3 c4 c5 c6 c7 enh ok dvok vrefq kt_bias
 .nodeset v(xb.vgp)={{vdd-1.1}} v(xb.su)=0
 .control
 dc temp -40 125 5
