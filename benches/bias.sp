@@ -50,6 +50,13 @@ clt8 vbe8t 0 2p
 cltcm vcmt 0 1p
 cltok okt 0 10f
 
+* MONITOR CURRENT
+* A copy of the AVDD monitor on its own ammeter, its bias gate following xdut's, so the
+* figure is the monitor's share of the AVDD current and nothing else.
+vmon avdd avdm 0
+egp vgpm 0 xdut.vgp 0 1
+xmonc avdm 0 enh vgpm vrefq avlowm kt_bias_monitor
+
 .control
 tran 10n 30u
 meas tran off_a avg i(vavdd) from=0.5u to=0.9u
@@ -74,6 +81,9 @@ if tok > ten
 end
 let iref_ua = final*1e6
 echo "iref_ua = $&iref_ua"
+meas tran imon avg i(vmon) from=25u to=30u
+let monitor_ua = imon*1e6
+echo "monitor_ua = $&monitor_ua"
 
 * DVDD COLLAPSE WITH EN HIGH
 * EN stays driven high, the harder case for the shifter. The current is taken 20 us after DVDD

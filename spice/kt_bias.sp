@@ -171,23 +171,7 @@ xmk3p BIAS_OK okl DVDD DVDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u
 xmk3n BIAS_OK okl VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * AVDD MONITOR
-* AVDD/2.50 against VREFQ, so bias_ok rises at 2.73 V and, with the top segment shorted once
-* AVDD is good, falls at 2.67 V. Only the divider's ratio and the pair's offset set the trip,
-* never a process corner. Note that a missing VREFQ reads as a good supply.
-xrdh AVDD dvh VSS rhigh w=0.5u l=110u b=0   ; 0.36 MOhm, shorted once good: 60 mV of hysteresis
-xrdt dvh dvt VSS rhigh w=0.5u l=100u b=28   ; 9.5 MOhm
-xrdb dvt dvb VSS rhigh w=0.5u l=100u b=19   ; 6.5 MOhm, 0.2 uA through the string at 3.3 V
-xmde dvb ENH VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; divider off when disabled
-xmdh dvh avlow AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; hysteresis switch
-* PMOS pair on VREFQ and the tap, NMOS mirror load, common-source second stage. At a low AVDD
-* the VREFQ side is cut off first, so avlow stays high all the way down.
-xmvt avt vgp AVDD AVDD sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; a twelfth of the core unit, 0.08 uA
-xmva ava dvt avt AVDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 16 um2, about 2 mV of offset, 5 mV at AVDD
-xmvb avd VREFQ avt AVDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; matched to xmva
-xmvc ava ava VSS VSS sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; long, for matching
-xmvd avd ava VSS VSS sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmvs avlow avd VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; avd high means AVDD above the trip
-xmvl avlow vgp AVDD AVDD sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 0.04 uA pull-up, AVDD low until shown good
+xmon AVDD VSS ENH vgp VREFQ avlow kt_bias_monitor
 
 * WIRE LOADS
 cw1 vgp VSS 30f   ; wire load
@@ -196,6 +180,27 @@ cw3 VBE1 VSS 20f   ; wire load
 cw4 VBE8 VSS 20f   ; wire load
 cw5 VCM VSS 50f   ; wire load
 cw6 vcmr VSS 10f   ; wire load
-cw7 dvt VSS 10f   ; wire load
 cw8 avlow VSS 5f   ; wire load
 .ends kt_bias
+
+.subckt kt_bias_monitor AVDD VSS ENH VGP VREFQ AVLOW
+* AVDD/2.50 against VREFQ, so bias_ok rises at 2.73 V and, with the top segment shorted once
+* AVDD is good, falls at 2.67 V. Only the divider's ratio and the pair's offset set the trip,
+* never a process corner. Note that a missing VREFQ reads as a good supply.
+xrdh AVDD dvh VSS rhigh w=0.5u l=110u b=0   ; 0.36 MOhm, shorted once good: 60 mV of hysteresis
+xrdt dvh dvt VSS rhigh w=0.5u l=100u b=28   ; 9.5 MOhm
+xrdb dvt dvb VSS rhigh w=0.5u l=100u b=19   ; 6.5 MOhm, 0.2 uA through the string at 3.3 V
+xmde dvb ENH VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; divider off when disabled
+xmdh dvh AVLOW AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; hysteresis switch
+* PMOS pair on VREFQ and the tap, NMOS mirror load, common-source second stage. At a low AVDD
+* the VREFQ side is cut off first, so AVLOW stays high all the way down.
+xmvt avt VGP AVDD AVDD sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; a twelfth of the core unit, 0.08 uA
+xmva ava dvt avt AVDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 16 um2, about 2 mV of offset, 5 mV at AVDD
+xmvb avd VREFQ avt AVDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; matched to xmva
+xmvc ava ava VSS VSS sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; long, for matching
+xmvd avd ava VSS VSS sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmvs AVLOW avd VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; avd high means AVDD above the trip
+xmvl AVLOW VGP AVDD AVDD sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 0.04 uA pull-up, AVDD low until shown good
+
+cw7 dvt VSS 10f   ; wire load
+.ends kt_bias_monitor

@@ -16,3 +16,29 @@ The bias bench (`signoff sim signoff/kaytherm.toml bias --corner tt,slow,fast`, 
 now gives bias_ok 0.15 us (tt), 0.17 us (slow) and 0.16 us (fast) after EN, when the core
 current passes its threshold on the way up, and the current within 1 % of its final value
 at 1.72, 1.92 and 1.52 us. The six wake cycles that follow cover the rest of the settling.
+
+# bias_ok on a low AVDD
+
+On a 100 us AVDD ramp with EN high, bias_ok rose with the core at 0.88 V (fast), 1.31 V (tt)
+and 1.57 V (slow) of AVDD, and the first integration started at 1.60 V at tt. VCM, OTA1's
+bias and the reference ratio are all off at such a supply, so the first READY stood over a
+code taken below the supply range.
+
+Fix: an AVDD monitor in kt_bias (subcircuit kt_bias_monitor). A rhigh divider takes AVDD/2.5
+to a PMOS pair that weighs it against VREFQ, and bias_ok is the NOR of the core detector and
+the monitor's low flag. Once the supply is good, a switch shorts the top segment of the
+divider, which gives the hysteresis. The trip depends on the divider's ratio, VREFQ and the
+pair's offset, not on a process corner. A missing VREFQ reads as a good supply, so every
+bench that instantiates kt_bias drives VREFQ.
+
+- The first cut drew 0.72 uA at tt and 1.19 uA at fast, over the 1 uA budget at fast. The
+  divider string and the pair's tail were resized to the values in the netlist.
+- The bias bench (`signoff sim signoff/kaytherm.toml bias --corner tt,slow,fast`, schematic)
+  gives the table below. The current is that of a copy of the monitor on its own ammeter,
+  its bias gate following the core's, enabled and at the corner's supply.
+
+| corner | rising trip | falling trip | hysteresis | monitor current |
+|---|---|---|---|---|
+| tt | 2.741 V | 2.651 V | 90.5 mV | 0.37 uA |
+| slow | 2.744 V | 2.648 V | 95.6 mV | 0.26 uA |
+| fast | 2.738 V | 2.653 V | 84.9 mV | 0.60 uA |
