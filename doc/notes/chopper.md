@@ -122,5 +122,6 @@ seeded figures above were taken with the earlier window.
 With the later window and kt_ota1 and kt_sc1 extracted, 20 seeds at tt and 25 C
 (`signoff sim signoff/kaytherm.toml offset --corner tt --samples 20`, seeds 1 to 20) gave a
 residual from -0.086 to +0.094 C (sigma 0.05 C), against -15.6 to +23.4 C held straight.
-signoff draws the seeds at the corner's own temperature only, so this run has no seeded
-figure at -40 or 125 C.
+This run was at 25 C only, so the later window has no seeded figure at -40 or 125 C. A run
+with `--samples` and `--at temp=...` draws its seeds at each temperature, as the first table
+was made.
