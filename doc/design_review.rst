@@ -243,3 +243,94 @@ Review of the changed plan
      - The reader's rule: sample READY and CODE on the same edge and keep CODE only if
        READY was high. OFFSET is static while EN is high.
      - doc/datasheet.md; the READY/CODE timing test of ``tests/test_rtl.py``.
+
+Third review
+------------
+
+The netlists after the chopper, the DVDD-present detector and the drawn first integrator
+were read block by block. The flash and the bias were rerun at 125 C and 3.0 V and on a
+rising AVDD with the real bias and common mode, kt_int1's sign-off was rerun, the extracted
+kt_sc1 was read net by net, and the whole-circuit deck was profiled at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - One conversion costs 2791 to 3763 s of CPU and CI 92 minutes. Device evaluation is
+       78 % of the time and scales with the 990 PSP103 devices (flash 295, kt_phases 297,
+       stdcell buffers 164), and deck settings alone cannot reach the goal.
+     - high
+     - KLU in the whole-circuit deck, stdcell buffers only on the lines that drive an
+       analog block, kt_phases and kt_comp with fewer devices and fewer gate stages.
+     - ``tools/speed_side_by_side.py``, one batch against 5daa2be at tt and 25 C
+       (doc/notes/conversion-speed.md), and the conversion bench's cpu_s in CI.
+   * - 28
+     - At 125 C and 3.0 V, with the comparator currents from kt_bias and U2's common mode
+       at VCM, the tail of each U2 pair is in triode and the flash gain reaches 1.08 at tt
+       and 1.13 at ss. The flash bench used ideal sources and a fixed common mode.
+     - high
+     - Headroom for the U2 pair at 3.0 V and VCM's highest level. The flash bench takes
+       its currents from kt_bias and its common mode from VCM.
+     - Own rows flash_gain, flash_gain_max, flash_threshold_error and flash_decision,
+       also at 125 C and 3.0 V with 20 seeds; tt and ss at 125 C and 3.0 V in
+       ``tools/crossings.toml``.
+   * - 29
+     - On a rising AVDD with EN high, bias_ok rises at 0.88 to 1.57 V and the first
+       integration starts at 1.60 V at tt, so the first READY stands over a code taken
+       below the supply range.
+     - high
+     - bias_ok also needs AVDD above a level with hysteresis, tripping between 2.6 and
+       2.8 V at every corner, through a monitor that draws under 1 uA.
+     - Own rows bias_ok_trip_rise, bias_ok_trip_fall and bias_ok_monitor_current at
+       every corner; own rows mode_ramp_bias_ok, mode_ramp_start, mode_ramp_ready and
+       mode_ramp_shift at tt.
+   * - 30
+     - kt_sc1's 48 dummy caps have their plates tied to each other only, 461 fF of floating
+       metal coupled into the summing nodes, right plates and outputs.
+     - medium
+     - Dummy plates tied to VSS.
+     - kt_int1 LVS and extraction (``signoff run signoff/kt_int1.toml``).
+   * - 31
+     - kt_sc1's switches are placed in netlist order by a column search with channel
+       tracks: both halves' switches sit under one half, each transmission gate's devices
+       are about 100 um apart, and the chopper runs sump, sumn, sump, sumn.
+     - medium
+     - An explicit placement list: each half under its own array and mirrored, each
+       gate's NMOS and PMOS side by side, the chopper in common-centroid order.
+     - kt_int1 DRC and LVS; the extracted node capacitances in doc/notes/sc1-layout.md.
+   * - 32
+     - Bottom-plate lines run under other groups' units, with 15 to 42 fF between the
+       halves' plates and outputs, and α moves by about -0.1 %.
+     - medium
+     - Bottom-plate lines between the unit columns, with VSS between laa, lab, lua and
+       lub, between OTAOP and OTAON, and between VCM and VCMB.
+     - The extracted couplings and parasitic per unit before and after in
+       doc/notes/sc1-layout.md; the conversion on the extracted core in CI.
+   * - 33
+     - kt_int1's gain and phase-margin rows build their own loop and never simulate the
+       extracted kt_sc1.
+     - medium
+     - The rows use a loop built from the extracted kt_sc1 (clocks held in phase two,
+       chopper straight, broken at OTAP and OTAN), biased from kt_bias, at every corner.
+       The offset row runs at every corner.
+     - kt_int1 rows int1_ota_gain, int1_ota_phase_margin and int1_offset_residual.
+   * - 34
+     - OTA1's matching stops at one-dimensional common centroid, with no end dummies,
+       unequal well distances and one substrate strip.
+     - low
+     - End dummies, interleaved current sources, equal well distances and a
+       substrate-tap ring.
+     - kt_int1 DRC and LVS.
+   * - 35
+     - Rows of the pending list give a wrong reason (offset-seeds), leave out the views
+       and seeds behind their figures (crossings) or give one corner only
+       (bias-ok-low-avdd).
+     - low
+     - Each row says what was and was not run.
+     - ``signoff/pending``, read row by row.

@@ -26,8 +26,10 @@ integrator, with 0.5 pF of decoupling on the die.
 
 ## Operation
 
-EN high starts the bias at once. When its current has passed half of its -40 C value,
-bias_ok rises, and the logic synchronises it and counts six wake cycles. In the first of
+EN high starts the bias at once. bias_ok rises when the bias current has passed half of its
+-40 C value and AVDD is above the supply monitor's rising trip (2.74 V). It falls again when
+AVDD drops below the falling trip (2.65 V), so no integration runs below the supply range.
+The logic synchronises bias_ok and counts six wake cycles. In the first of
 them the CMFB caps of both integrators are preset, and the last is the first conversion's
 reset cycle. A conversion is one reset cycle and 64 integration cycles, and conversions
 repeat every 65 cycles while EN is high.
@@ -83,6 +85,8 @@ schematics, unless the row says otherwise.
 | EN to the first conversion, settled | 8.30 us | 8.30 us | 8.30 us | 20 us |
 | output common-mode offset of int1 / int2 after wake-up | 38 / 69 mV | 40 / 64 mV | 28 / 69 mV | |
 | reference current within 1 % after EN | 1.72 us | 1.86 us | 1.52 us | 10 us |
+| AVDD trip of bias_ok, rising / falling (bias bench at 8e611f9, schematic) | 2.741 / 2.651 V | 2.744 / 2.648 V | 2.738 / 2.653 V | 2.6 to 2.8 V |
+| supply monitor current (bias bench at 8e611f9, schematic) | 0.37 uA | 0.26 uA | 0.60 uA | 1 uA |
 | AVDD current, EN low | 0.043 uA | 0.036 uA | 0.102 uA | 2 uA |
 | DVDD current, EN low | 0.019 uA | 0.007 uA | 1.47 uA | reported |
 | OTA1 DC gain, extracted | 74.7 dB | 73.9 dB | 75.7 dB | 60 dB |
