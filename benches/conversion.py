@@ -11,7 +11,7 @@ import measure  # noqa: E402
 import whole  # noqa: E402
 from model import mapping  # noqa: E402
 
-STOP_US = 77          # READY rises at 75.5 us at every corner (CI run of d3e309f)
+STOP_US = 80          # READY rises at 77.5 us at tt (modes_ramp full-supply run at 35ae521); the AVDD trip holds bias_ok about 1.5 us longer
 SETTLE_NS = 200      # CODE is read this long after READY rises
 
 

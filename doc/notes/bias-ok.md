@@ -42,3 +42,18 @@ bench that instantiates kt_bias drives VREFQ.
 | tt | 2.741 V | 2.651 V | 90.5 mV | 0.37 uA |
 | slow | 2.744 V | 2.648 V | 95.6 mV | 0.26 uA |
 | fast | 2.738 V | 2.653 V | 84.9 mV | 0.60 uA |
+
+The ramp bench ran once at tt on commit 35ae521 (`signoff sim signoff/kaytherm.toml
+modes_ramp --corner tt`, kt_ota1 and kt_sc1 extracted, the rest schematic). AVDD rose from 0
+to 3.3 V over 20 us with EN high. bias_ok rose at 17.84 us (2.94 V of the ramp, 1.2 us after
+the rising trip was crossed), the first integration started at 26.5 us with AVDD at its full
+level, and READY rose at 93.5 us over code 7252, the same code as the full-supply conversion
+run beside it.
+
+- That run's full-supply conversion stopped at 77 us, before its READY at 77.5 us, so its
+  rows were not measured. The monitor holds bias_ok until about 1.9 us after EN, where the
+  core alone released it at 0.4 us, and the first conversion now starts two cycles later.
+  The conversion bench stops at 80 us since then.
+- At a 100 ns AVDD step, bias_ok pulses high from 0.37 to 0.50 us before the monitor has
+  settled. AVDD is already at its full level then, and the logic restarts its wake count at
+  the next rise, so no integration starts below the trip.
