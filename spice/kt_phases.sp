@@ -1,120 +1,145 @@
 .subckt kt_phases AVDD DVDD VSS CLK RUN RST PRE VZ FL VH P1 P1B P2 P2B P1D P1DB P2D P2DB SA SB SC SD RSTH RSTHB PREH PREHB CKM CKF
 + CHOP DVOK CS CSB CX CXB
 
-* CLOCK GATE ON DVDD
-xmg1 clkn CLK DVDD DVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; thick oxide at 1.2 V, one shifter input
+* DVDD SIDE
+xmg1 clkn CLK DVDD DVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; thick oxide at 1.2 V, one pull-down gate
 xmg2 clkn RUN DVDD DVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmg3 clkn CLK gs VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmg4 gs RUN VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xirun DVDD VSS RUN runb kt_phases_inv
+xirst DVDD VSS RST rstb kt_phases_inv
+xipre DVDD VSS PRE preb kt_phases_inv
+xivz DVDD VSS VZ vzb kt_phases_inv
+xifl DVDD VSS FL flb kt_phases_inv
+xichop DVDD VSS CHOP chopb kt_phases_inv
 
-* LEVEL SHIFTERS
-* DVOK is low while DVDD is absent and then holds every shifter in its idle state. The
-* clock shifter carries clkn, which idles high, so it is forced high: forced low it held
-* ph1 and both comparator clocks high, and the comparator latches drew 3.6 uA.
+* LEVEL SHIFTERS AND LATCHES
+* Each shifter is a bare cross-coupled pair whose nodes feed the gates directly, so only
+* the falling side is fast. Every path below takes its edge from the side that is pulled
+* down. While DVDD is absent DVOK is low and dvokb holds each pair in its idle state: ck
+* low, the others with their true node low.
 xidv AVDD VSS DVOK dvokb kt_phases_inv
-xls1 AVDD DVDD VSS clkn ckb ck VSS dvokb kt_phases_shift
-xls2 AVDD DVDD VSS RUN run_h runb dvokb VSS kt_phases_shift
-xls3 AVDD DVDD VSS RST rst_h rst_hb dvokb VSS kt_phases_shift
-xls4 AVDD DVDD VSS PRE pre_h pre_hb dvokb VSS kt_phases_shift
-xls5 AVDD DVDD VSS VZ vzh vzhb dvokb VSS kt_phases_shift
-xls6 AVDD DVDD VSS FL flh flhb dvokb VSS kt_phases_shift
-xls7 AVDD DVDD VSS CHOP chh chhb dvokb VSS kt_phases_shift
+xsck ck ckb AVDD VSS kt_phases_pair
+xmck1 ck clkn VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; beats the 0.5/1 um pull-up with 1.08 V on its gate at slow
+xmck2 ckb CLK cs1 VSS sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; two in series, twice the single pull-down
+xmck3 cs1 RUN VSS VSS sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmck4 ck dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; beats the pull-up tenfold
+
+* The logic raises RUN while CLK is high, so a shifted RUN that reached the phase-two gate
+* ahead of the gated clock let phi2 pulse before the first phi1. run therefore sets only
+* while ph1 is high and clears as soon as RUN falls.
+xsrun runok runokb AVDD VSS kt_phases_pair
+xmrn1 runok runb VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrn2 runokb RUN rs1 VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrn3 rs1 ph1 VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 3.3 V gate, half the width of the 1.2 V device
+xmrn4 runok dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xsrst rsth0 rsthb0 AVDD VSS kt_phases_pair
+xmrs1 rsthb0 RST VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrs2 rsth0 rstb VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrs3 rsth0 dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xspre preh0 prehb0 AVDD VSS kt_phases_pair
+xmpr1 prehb0 PRE VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpr2 preh0 preb VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpr3 preh0 dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* v is the middle comparator's decision VH, forced to 0 in the first integration cycle by
+* VZ. It is latched while ph1 is high: VZ falls on the same edge that opens P2, and unlatched
+* it switched the left plates before P2 had opened, which cost the first cycle a quarter of
+* its charge. The latch also waits for ph2d to fall, because ph1 rises within a gate delay of
+* ph2d falling, and a v that changed first pulsed SB or SC.
+xiv AVDD VSS VH vhb kt_phases_inv
+xsv v vb AVDD VSS kt_phases_pair
+xmv1 v vhb vs VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmv2 v VZ vs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmv3 vb VH vm VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmv4 vm vzb vs VSS sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; 1.2 V gate in a stack of three
+xmv5 vs ph1 vt VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmv7 vt n2d VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmv6 v dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* The flash strobe is latched while ph2 and its delayed copy are high, so it cannot race the
+* logic's update of FL at the rising edge. The latch closes as ph2d falls, 11 ns after FL has
+* settled and before ph1 rises, so CKF strobes in the phase one that follows the update.
+xsfl flok flokb AVDD VSS kt_phases_pair
+xmfl1 flokb FL fs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmfl2 flok flb fs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmfl3 fs ph2d VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; shared by both sides
+xmfl4 flok dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* CHOP changes on the edge that opens P2, so it is latched while ph1 is high as v is
+xsch chok chokb AVDD VSS kt_phases_pair
+xmch1 chokb CHOP chs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmch2 chok chopb chs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmch3 chs ph1 cht VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmch5 cht n2d VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmch4 chok dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * NON-OVERLAP
-* Each phase waits for the delayed copy of the other, so the gap is the RC delay plus two gates.
-* The logic raises RUN while CLK is high, and runb reaches xn2 about 2 ns before ck, which
-* comes through the clock gate and its own shifter. runb's fall is therefore held back by one
-* RC delay, or phi2 pulsed for 2 ns just before the first phi1.
-xdr AVDD VSS runb runbd kt_phases_delay
-xnr AVDD VSS runb runbd VSS runo kt_phases_nor3
-xir AVDD VSS runo runs kt_phases_inv
-xn1 AVDD VSS ckb ph2d VSS n1 kt_phases_nor3
-xn2 AVDD VSS ck ph1d runs n2 kt_phases_nor3
-xi1a AVDD VSS n1 n1b kt_phases_inv
-xi1b AVDD VSS n1b ph1 kt_phases_inv
-xi2a AVDD VSS n2 n2b kt_phases_inv
-xi2b AVDD VSS n2b ph2 kt_phases_inv
-xd1 AVDD VSS ph1 ph1d kt_phases_delay
-xd2 AVDD VSS ph2 ph2d kt_phases_delay
+* Each phase waits for the other's RC delay, whose node drives the phase gate directly, so
+* the gap is the RC delay plus one gate. n1 and n2 carry the inverted phases.
+xn1 AVDD VSS ck r2 n1 kt_phases_nand2
+xn2 AVDD VSS ckb r1 runok n2 kt_phases_nand3
+xr1 n1 r1 VSS rppd w=0.5u l=150u b=0   ; 77 kOhm, non-overlap 10 to 20 ns
+xc1 r1 VSS cap_cmim w=12.8u l=12.8u   ; 0.25 pF
+xr2 n2 r2 VSS rppd w=0.5u l=150u b=0
+xc2 r2 VSS cap_cmim w=12.8u l=12.8u
+xi1 AVDD VSS n1 ph1 kt_phases_inv
+xi2 AVDD VSS n2 ph2 kt_phases_inv
+xd1 AVDD VSS r1 ph1d kt_phases_mid
+xd2 AVDD VSS r2 ph2d kt_phases_mid
+xd1b AVDD VSS ph1d n1d kt_phases_inv
+xd2b AVDD VSS ph2d n2d kt_phases_inv
 
 * DAC SELECT
-* v is the middle comparator's decision, forced to 0 in the first integration cycle. It is
-* latched while ph1 is high: VZ falls on the same edge that opens P2, and unlatched it
-* switched the left plates before P2 had opened, which cost the first cycle a quarter of
-* its charge.
-xiv AVDD VSS VH vhb kt_phases_inv
-xnv AVDD VSS vhb vzh VSS vpr kt_phases_nor3
-xip1 AVDD VSS ph1 p1x kt_phases_inv
-xtv1 vpr vpm ph1 p1x AVDD VSS kt_phases_tg
-xtv2 vpm vp p1x ph1 AVDD VSS kt_phases_tg
-xivm AVDD VSS vpm vpb kt_phases_inv
-xivp AVDD VSS vpb vp kt_phases_inv
-xnb AVDD VSS ph2d vp nb kt_phases_nand
-xnd AVDD VSS ph2d vpb nd kt_phases_nand
-xib AVDD VSS nb selb kt_phases_inv
-xid AVDD VSS nd seld kt_phases_inv
-xna AVDD VSS ph1d seld VSS na kt_phases_nor3
-xnc AVDD VSS ph1d selb VSS nc kt_phases_nor3
+xna AVDD VSS ph1d ph2d vb na kt_phases_aoi
+xnb AVDD VSS ph2d v nb kt_phases_nand2
+xnc AVDD VSS ph1d ph2d v nc kt_phases_aoi
+xnd AVDD VSS ph2d vb nd kt_phases_nand2
 
 * CHOPPER
-* CHOP changes on the edge that opens P2, so it is latched while ph1 is high, as the DAC
-* selection is. A set turns off with its NMOS gate first and its PMOS gate only once the NMOS
-* gate is low, because kt_sc1's input switches must open before its output switches. The
-* other set waits for the PMOS gate through a lag of a few ns, so the straight and crossed
-* switches are never on together: that would short U1P to U1N through the output chopper.
-xtc1 chh chm ph1 p1x AVDD VSS kt_phases_tg
-xtc2 chm chq p1x ph1 AVDD VSS kt_phases_tg
-xicm AVDD VSS chm chqb kt_phases_inv
-xicq AVDD VSS chqb chq kt_phases_inv
-xns AVDD VSS chq xon VSS ns kt_phases_nor3
-xnx AVDD VSS chqb son VSS nx kt_phases_nor3
-xlgs AVDD VSS CSB csl kt_phases_lag
-xils AVDD VSS csl son kt_phases_inv
-xlgx AVDD VSS CXB cxl kt_phases_lag
-xilx AVDD VSS cxl xon kt_phases_inv
-xnso AVDD VSS ns CS VSS nso kt_phases_nor3
-xnxo AVDD VSS nx CX VSS nxo kt_phases_nor3
-
-* FLASH STROBE
-* fl is latched while p2 is high, so the strobe cannot race the logic's update at the rising edge.
-xtl1 flh flm ph2 p2x AVDD VSS kt_phases_tg
-xtl2 flm flf p2x ph2 AVDD VSS kt_phases_tg
-xil1 AVDD VSS flm flmb kt_phases_inv
-xil2 AVDD VSS flmb flf kt_phases_inv
-xip2 AVDD VSS ph2 p2x kt_phases_inv
-xnf AVDD VSS ph1 flf nf kt_phases_nand
+* A set turns off with its NMOS gate first and its PMOS gate only once the NMOS gate is low,
+* because kt_sc1's input switches must open before its output switches. The other set waits
+* for that PMOS gate through a lag of a few ns, so the straight and crossed switches are
+* never on together: that would short U1P to U1N through the output chopper.
+xas AVDD VSS chokb cxbl csr kt_phases_nand2
+xax AVDD VSS chok csbl cxr kt_phases_nand2
+xils AVDD VSS CS csn kt_phases_low
+xilx AVDD VSS CX cxn kt_phases_low
+xhs AVDD VSS csr csn csbr kt_phases_nand2
+xhx AVDD VSS cxr cxn cxbr kt_phases_nand2
+xlgs AVDD VSS CSB csbl kt_phases_lag
+xlgx AVDD VSS CXB cxbl kt_phases_lag
 
 * DRIVERS
-xo1a AVDD VSS ph1 o1 kt_phases_inv
-xo1 AVDD VSS o1 P1 kt_phases_drv
+xo1 AVDD VSS n1 P1 kt_phases_drv
 xo1b AVDD VSS ph1 P1B kt_phases_drv
-xo2a AVDD VSS ph2 o2 kt_phases_inv
-xo2 AVDD VSS o2 P2 kt_phases_drv
+xo2 AVDD VSS n2 P2 kt_phases_drv
 xo2b AVDD VSS ph2 P2B kt_phases_drv
-xo3a AVDD VSS ph1d o3 kt_phases_inv
-xo3 AVDD VSS o3 P1D kt_phases_drv
+xo3 AVDD VSS n1d P1D kt_phases_drv
 xo3b AVDD VSS ph1d P1DB kt_phases_drv
-xo4a AVDD VSS ph2d o4 kt_phases_inv
-xo4 AVDD VSS o4 P2D kt_phases_drv
+xo4 AVDD VSS n2d P2D kt_phases_drv
 xo4b AVDD VSS ph2d P2DB kt_phases_drv
 xosa AVDD VSS na SA kt_phases_drv
 xosb AVDD VSS nb SB kt_phases_drv
 xosc AVDD VSS nc SC kt_phases_drv
 xosd AVDD VSS nd SD kt_phases_drv
-xor AVDD VSS rst_hb RSTH kt_phases_drv
-xorb AVDD VSS rst_h RSTHB kt_phases_drv
-xop AVDD VSS pre_hb PREH kt_phases_drv
-xopb AVDD VSS pre_h PREHB kt_phases_drv
-xocm AVDD VSS o1 CKM kt_phases_drv
-xocf AVDD VSS nf CKF kt_phases_drv
-xocsa AVDD VSS ns ocs kt_phases_inv
-xocs AVDD VSS ocs CS kt_phases_drv
-xocsc AVDD VSS nso ocsb kt_phases_inv
-xocsb AVDD VSS ocsb CSB kt_phases_drv
-xocxa AVDD VSS nx ocx kt_phases_inv
-xocx AVDD VSS ocx CX kt_phases_drv
-xocxc AVDD VSS nxo ocxb kt_phases_inv
-xocxb AVDD VSS ocxb CXB kt_phases_drv
+xor AVDD VSS rsthb0 RSTH kt_phases_drv
+xorb AVDD VSS rsth0 RSTHB kt_phases_drv
+xop AVDD VSS prehb0 PREH kt_phases_drv
+xopb AVDD VSS preh0 PREHB kt_phases_drv
+xocm AVDD VSS n1 CKM kt_phases_drv
+xocs AVDD VSS csr CS kt_phases_drv
+xocsb AVDD VSS csbr CSB kt_phases_drv
+xocx AVDD VSS cxr CX kt_phases_drv
+xocxb AVDD VSS cxbr CXB kt_phases_drv
+
+* CKF is ph1 and fl in one driver stage
+xmf1 fp n1 AVDD AVDD sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; two in series, the driver's 4 um
+xmf2 CKF flokb fp AVDD sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmf3 CKF n1 VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmf4 CKF flokb VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * WIRE LOADS
 cw1 P1 VSS 40f   ; wire load
@@ -133,55 +158,59 @@ cw13 CX VSS 30f   ; wire load
 cw14 CXB VSS 30f   ; wire load
 .ends kt_phases
 
-* DVDD to AVDD shifter. With DVDD absent both pull-downs are off and the leaker settles it to 0
-* from power-up. The leaker cannot turn a shifter off that was on when DVDD fell, so OFF does.
-* ON forces the opposite state and overrides the leaker.
-.subckt kt_phases_shift AVDD DVDD VSS IN OUT OUTB OFF ON
-xmip inb IN DVDD DVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmin inb IN VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp1 x y AVDD AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak, loses to a 1.08 V pull-down at slow
-xmp2 y x AVDD AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmn1 x IN VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmn2 y inb VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmlk y VSS VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; off-state leaker
-xmof y OFF VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; beats xmp2 tenfold
-xmon x ON VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; beats xmp1 tenfold
-xmo1p OUT x AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmo1n OUT x VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmo2p OUTB y AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmo2n OUTB y VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-.ends kt_phases_shift
+* Cross-coupled pull-ups of a DVDD to AVDD shifter
+.subckt kt_phases_pair X Y AVDD VSS
+xmp1 X Y AVDD AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak, loses to a 1.08 V pull-down at slow
+xmp2 Y X AVDD AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends kt_phases_pair
 
 .subckt kt_phases_inv AVDD VSS A Y
 xmp Y A AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 0.3 ns into 30 fF at every corner
 xmn Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends kt_phases_inv
 
+* Threshold near half of AVDD, so an RC node takes as long to reach it rising as falling
+.subckt kt_phases_mid AVDD VSS A Y
+xmp Y A AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends kt_phases_mid
+
+* Rises only once A is near VSS
+.subckt kt_phases_low AVDD VSS A Y
+xmp Y A AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak pull-up puts the threshold low
+xmn Y A VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends kt_phases_low
+
 .subckt kt_phases_drv AVDD VSS A Y
 xmp Y A AVDD AVDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 0.3 pF of switch gates in 0.8 ns at slow
 xmn Y A VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends kt_phases_drv
 
-.subckt kt_phases_nand AVDD VSS A B Y
-xmpa Y A AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpb Y B AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmna Y A s VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; two in series, twice the inverter
-xmnb s B VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-.ends kt_phases_nand
+.subckt kt_phases_nand2 AVDD VSS A B Y
+xmpa Y A AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; drives up to four driver gates, 100 fF
+xmpb Y B AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmna Y A s VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; two in series, the 1 um single
+xmnb s B VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends kt_phases_nand2
 
-.subckt kt_phases_nor3 AVDD VSS A B C Y
-xmpa s1 A AVDD AVDD sg13_hv_pmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; three in series, three times the inverter
-xmpb s2 B s1 AVDD sg13_hv_pmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmpc Y C s2 AVDD sg13_hv_pmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+.subckt kt_phases_nand3 AVDD VSS A B C Y
+xmpa Y A AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpb Y B AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpc Y C AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmna Y A s1 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; three in series, the 1 um single
+xmnb s1 B s2 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmnc s2 C VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+.ends kt_phases_nand3
+
+* Y = not (A or (B and C))
+.subckt kt_phases_aoi AVDD VSS A B C Y
+xmpa s A AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; two in series, the inverter's 1 um
+xmpb Y B s AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpc Y C s AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmna Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmnb Y B VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmnc Y C VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-.ends kt_phases_nor3
-
-.subckt kt_phases_tg A B G GB AVDD VSS
-xmn A G B VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; moves one gate, size is not critical
-xmp A GB B AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-.ends kt_phases_tg
+xmnb Y B m VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnc m C VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends kt_phases_aoi
 
 * Two long inverters, a few ns
 .subckt kt_phases_lag AVDD VSS A Y
@@ -190,11 +219,3 @@ xmn1 ab A VSS VSS sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmp2 Y ab AVDD AVDD sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn2 Y ab VSS VSS sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends kt_phases_lag
-
-* RC delay, about 11 ns; rppd and MIM spread less over corners than gate delays
-.subckt kt_phases_delay AVDD VSS A Y
-xi1 AVDD VSS A ab kt_phases_inv
-xr ab rc VSS rppd w=0.5u l=120u b=0   ; 62 kOhm, non-overlap 10 to 20 ns
-xc rc VSS cap_cmim w=12.8u l=12.8u   ; 0.25 pF
-xi2 AVDD VSS rc Y kt_phases_inv
-.ends kt_phases_delay
