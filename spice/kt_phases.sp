@@ -2,13 +2,6 @@
 + CHOP DVOK CS CSB CX CXB
 
 * DVDD SIDE
-xmg1 clkn CLK DVDD DVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; thick oxide at 1.2 V, one pull-down gate
-xmg2 clkn RUN DVDD DVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmg3 clkn CLK gs VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmg4 gs RUN VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xirun DVDD VSS RUN runb kt_phases_inv
-xirst DVDD VSS RST rstb kt_phases_inv
-xipre DVDD VSS PRE preb kt_phases_inv
 xivz DVDD VSS VZ vzb kt_phases_inv
 xifl DVDD VSS FL flb kt_phases_inv
 xichop DVDD VSS CHOP chopb kt_phases_inv
@@ -18,9 +11,12 @@ xichop DVDD VSS CHOP chopb kt_phases_inv
 * the falling side is fast. Every path below takes its edge from the side that is pulled
 * down. While DVDD is absent DVOK is low and dvokb holds each pair in its idle state: ck
 * low, the others with their true node low.
+* A pull-down whose gate is on DVDD and whose source is a logic input conducts while that
+* input is low, so it stands in for an inverter on DVDD. With DVDD absent it is off.
 xidv AVDD VSS DVOK dvokb kt_phases_inv
 xsck ck ckb AVDD VSS kt_phases_pair
-xmck1 ck clkn VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; beats the 0.5/1 um pull-up with 1.08 V on its gate at slow
+xmck1 ck DVDD CLK VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; beats the 0.5/1 um pull-up with 1.08 V on its gate at slow
+xmck5 ck DVDD RUN VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmck2 ckb CLK cs1 VSS sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; two in series, twice the single pull-down
 xmck3 cs1 RUN VSS VSS sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmck4 ck dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; beats the pull-up tenfold
@@ -29,19 +25,19 @@ xmck4 ck dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2
 * ahead of the gated clock let phi2 pulse before the first phi1. run therefore sets only
 * while ph1 is high and clears as soon as RUN falls.
 xsrun runok runokb AVDD VSS kt_phases_pair
-xmrn1 runok runb VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrn1 runok DVDD RUN VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmrn2 runokb RUN rs1 VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmrn3 rs1 ph1 VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 3.3 V gate, half the width of the 1.2 V device
 xmrn4 runok dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 xsrst rsth0 rsthb0 AVDD VSS kt_phases_pair
 xmrs1 rsthb0 RST VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmrs2 rsth0 rstb VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrs2 rsth0 DVDD RST VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmrs3 rsth0 dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 xspre preh0 prehb0 AVDD VSS kt_phases_pair
 xmpr1 prehb0 PRE VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpr2 preh0 preb VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpr2 preh0 DVDD PRE VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpr3 preh0 dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * v is the middle comparator's decision VH, forced to 0 in the first integration cycle by
@@ -93,24 +89,25 @@ xd1b AVDD VSS ph1d n1d kt_phases_inv
 xd2b AVDD VSS ph2d n2d kt_phases_inv
 
 * DAC SELECT
-xna AVDD VSS ph1d ph2d vb na kt_phases_aoi
-xnb AVDD VSS ph2d v nb kt_phases_nand2
-xnc AVDD VSS ph1d ph2d v nc kt_phases_aoi
-xnd AVDD VSS ph2d vb nd kt_phases_nand2
+* Each select line is one gate sized as a driver. v only moves while ph1 is high and ph2d
+* low, when SB and SD are held low and SA and SC follow ph1d alone.
+xsa AVDD VSS n2d v n1d SA kt_phases_oai
+xsb AVDD VSS n2d vb SB kt_phases_nor2
+xsc AVDD VSS n2d vb n1d SC kt_phases_oai
+xsd AVDD VSS n2d v SD kt_phases_nor2
 
 * CHOPPER
 * A set turns off with its NMOS gate first and its PMOS gate only once the NMOS gate is low,
-* because kt_sc1's input switches must open before its output switches. The other set waits
-* for that PMOS gate through a lag of a few ns, so the straight and crossed switches are
-* never on together: that would short U1P to U1N through the output chopper.
-xas AVDD VSS chokb cxbl csr kt_phases_nand2
-xax AVDD VSS chok csbl cxr kt_phases_nand2
-xils AVDD VSS CS csn kt_phases_low
-xilx AVDD VSS CX cxn kt_phases_low
-xhs AVDD VSS csr csn csbr kt_phases_nand2
-xhx AVDD VSS cxr cxn cxbr kt_phases_nand2
-xlgs AVDD VSS CSB csbl kt_phases_lag
-xlgx AVDD VSS CXB cxbl kt_phases_lag
+* because kt_sc1's input switches must open before its output switches, so each PMOS gate
+* is an inverter of the NMOS gate with a low threshold. The other set waits for that PMOS
+* gate through a long inverter, so the straight and crossed switches are never on together:
+* that would short U1P to U1N through the output chopper.
+xlgs AVDD VSS CSB csl kt_phases_lag
+xlgx AVDD VSS CXB cxl kt_phases_lag
+xcs AVDD VSS chok cxl CS kt_phases_nor2
+xcx AVDD VSS chokb csl CX kt_phases_nor2
+xcsb AVDD VSS CS CSB kt_phases_low
+xcxb AVDD VSS CX CXB kt_phases_low
 
 * DRIVERS
 xo1 AVDD VSS n1 P1 kt_phases_drv
@@ -121,19 +118,11 @@ xo3 AVDD VSS n1d P1D kt_phases_drv
 xo3b AVDD VSS ph1d P1DB kt_phases_drv
 xo4 AVDD VSS n2d P2D kt_phases_drv
 xo4b AVDD VSS ph2d P2DB kt_phases_drv
-xosa AVDD VSS na SA kt_phases_drv
-xosb AVDD VSS nb SB kt_phases_drv
-xosc AVDD VSS nc SC kt_phases_drv
-xosd AVDD VSS nd SD kt_phases_drv
 xor AVDD VSS rsthb0 RSTH kt_phases_drv
 xorb AVDD VSS rsth0 RSTHB kt_phases_drv
 xop AVDD VSS prehb0 PREH kt_phases_drv
 xopb AVDD VSS preh0 PREHB kt_phases_drv
 xocm AVDD VSS n1 CKM kt_phases_drv
-xocs AVDD VSS csr CS kt_phases_drv
-xocsb AVDD VSS csbr CSB kt_phases_drv
-xocx AVDD VSS cxr CX kt_phases_drv
-xocxb AVDD VSS cxbr CXB kt_phases_drv
 
 * CKF is ph1 and fl in one driver stage
 xmf1 fp n1 AVDD AVDD sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; two in series, the driver's 4 um
@@ -175,10 +164,10 @@ xmp Y A AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends kt_phases_mid
 
-* Rises only once A is near VSS
+* Rises only once A is well below the threshold of kt_sc1's input switches
 .subckt kt_phases_low AVDD VSS A Y
-xmp Y A AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak pull-up puts the threshold low
-xmn Y A VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp Y A AVDD AVDD sg13_hv_pmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; threshold near 1.1 V, raises 0.1 pF in 1 ns at slow
+xmn Y A VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 .ends kt_phases_low
 
 .subckt kt_phases_drv AVDD VSS A Y
@@ -202,20 +191,26 @@ xmnb s1 B s2 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmnc s2 C VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 .ends kt_phases_nand3
 
-* Y = not (A or (B and C))
-.subckt kt_phases_aoi AVDD VSS A B C Y
-xmpa s A AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; two in series, the inverter's 1 um
-xmpb Y B s AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpc Y C s AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmna Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmnb Y B m VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmnc m C VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-.ends kt_phases_aoi
+* Switch drivers with their logic in the same stage
+.subckt kt_phases_nor2 AVDD VSS A B Y
+xmpa s A AVDD AVDD sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; two in series, the driver's 4 um
+xmpb Y B s AVDD sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmna Y A VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnb Y B VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends kt_phases_nor2
 
-* Two long inverters, a few ns
+* Y = not ((A or B) and C)
+.subckt kt_phases_oai AVDD VSS A B C Y
+xmpa s A AVDD AVDD sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmpb Y B s AVDD sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmpc Y C AVDD AVDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmna m A VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; two in series, the driver's 2 um
+xmnb m B VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnc Y C m VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends kt_phases_oai
+
+* One long inverter, a few ns
 .subckt kt_phases_lag AVDD VSS A Y
-xmp1 ab A AVDD AVDD sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; at L = 2 um the break was 1.3 ns at tt
-xmn1 ab A VSS VSS sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp2 Y ab AVDD AVDD sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmn2 Y ab VSS VSS sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp Y A AVDD AVDD sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; two inverters at L = 4 um gave 3.5 ns at tt
+xmn Y A VSS VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends kt_phases_lag
