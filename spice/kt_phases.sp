@@ -77,9 +77,9 @@ xmch4 chok dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd
 * the gap is the RC delay plus one gate. n1 and n2 carry the inverted phases.
 xn1 AVDD VSS ck r2 n1 kt_phases_nand2
 xn2 AVDD VSS ckb r1 runok n2 kt_phases_nand3
-xr1 n1 r1 VSS rppd w=0.5u l=150u b=0   ; 77 kOhm, non-overlap 10 to 20 ns
+xr1 n1 r1 VSS rppd w=0.5u l=180u b=0   ; 92 kOhm, non-overlap 10 to 20 ns
 xc1 r1 VSS cap_cmim w=12.8u l=12.8u   ; 0.25 pF
-xr2 n2 r2 VSS rppd w=0.5u l=150u b=0
+xr2 n2 r2 VSS rppd w=0.5u l=180u b=0
 xc2 r2 VSS cap_cmim w=12.8u l=12.8u
 xi1 AVDD VSS n1 ph1 kt_phases_inv
 xi2 AVDD VSS n2 ph2 kt_phases_inv
