@@ -24,7 +24,7 @@ xmck4 ck dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2
 * The logic raises RUN while CLK is high, so a shifted RUN that reached the phase-two gate
 * ahead of the gated clock let phi2 pulse before the first phi1. run therefore sets only
 * while ph1 is high and clears as soon as RUN falls.
-xsrun runok runokb AVDD VSS kt_phases_pair
+xsrun runok runokb AVDD VSS kt_phases_latch
 xmrn1 runok DVDD RUN VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmrn2 runokb RUN rs1 VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmrn3 rs1 ph1 VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 3.3 V gate, half the width of the 1.2 V device
@@ -46,7 +46,7 @@ xmpr3 preh0 dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u p
 * its charge. The latch also waits for ph2d to fall, because ph1 rises within a gate delay of
 * ph2d falling, and a v that changed first pulsed SB or SC.
 xiv AVDD VSS VH vhb kt_phases_inv
-xsv v vb AVDD VSS kt_phases_pair
+xsv v vb AVDD VSS kt_phases_latch
 xmv1 v vhb vs VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmv2 v VZ vs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmv3 vb VH vm VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -58,14 +58,14 @@ xmv6 v dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * The flash strobe is latched while ph2 and its delayed copy are high, so it cannot race the
 * logic's update of FL at the rising edge. The latch closes as ph2d falls, 11 ns after FL has
 * settled and before ph1 rises, so CKF strobes in the phase one that follows the update.
-xsfl flok flokb AVDD VSS kt_phases_pair
+xsfl flok flokb AVDD VSS kt_phases_latch
 xmfl1 flokb FL fs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmfl2 flok flb fs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmfl3 fs ph2d VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; shared by both sides
 xmfl4 flok dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * CHOP changes on the edge that opens P2, so it is latched while ph1 is high as v is
-xsch chok chokb AVDD VSS kt_phases_pair
+xsch chok chokb AVDD VSS kt_phases_latch
 xmch1 chokb CHOP chs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmch2 chok chopb chs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmch3 chs ph1 cht VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -152,6 +152,15 @@ cw14 CXB VSS 30f   ; wire load
 xmp1 X Y AVDD AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak, loses to a 1.08 V pull-down at slow
 xmp2 Y X AVDD AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends kt_phases_pair
+
+* A pair whose pull-downs are clocked also needs pull-downs of its own. Without them its low
+* node floated once the stack opened and was kicked up to 1.3 V, which left SA at 1.8 V.
+.subckt kt_phases_latch X Y AVDD VSS
+xmp1 X Y AVDD AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp2 Y X AVDD AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn1 X Y VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; holds the low node, off while that node is written
+xmn2 Y X VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends kt_phases_latch
 
 .subckt kt_phases_inv AVDD VSS A Y
 xmp Y A AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 0.3 ns into 30 fF at every corner
