@@ -16,29 +16,29 @@ xichop DVDD VSS CHOP chopb kt_phases_inv
 xidv AVDD VSS DVOK dvokb kt_phases_inv
 xsck ck ckb AVDD VSS kt_phases_pair
 xmck1 ck DVDD CLK VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; beats the 0.5/1 um pull-up with 1.08 V on its gate at slow
-xmck5 ck DVDD RUN VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmck5 ck DVDD RUN VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xmck1
 xmck2 ckb CLK cs1 VSS sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; two in series, twice the single pull-down
-xmck3 cs1 RUN VSS VSS sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmck3 cs1 RUN VSS VSS sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; as xmck2
 xmck4 ck dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; beats the pull-up tenfold
 
 * The logic raises RUN while CLK is high, so a shifted RUN that reached the phase-two gate
 * ahead of the gated clock let phi2 pulse before the first phi1. run therefore sets only
 * while ph1 is high and clears as soon as RUN falls.
 xsrun runok runokb AVDD VSS kt_phases_latch
-xmrn1 runok DVDD RUN VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmrn2 runokb RUN rs1 VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrn1 runok DVDD RUN VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xmck1
+xmrn2 runokb RUN rs1 VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 1.2 V gate, as xmck1
 xmrn3 rs1 ph1 VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 3.3 V gate, half the width of the 1.2 V device
-xmrn4 runok dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrn4 runok dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xmck4
 
 xsrst rsth0 rsthb0 AVDD VSS kt_phases_pair
-xmrs1 rsthb0 RST VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmrs2 rsth0 DVDD RST VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmrs3 rsth0 dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrs1 rsthb0 RST VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xmck1
+xmrs2 rsth0 DVDD RST VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xmck1
+xmrs3 rsth0 dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xmck4
 
 xspre preh0 prehb0 AVDD VSS kt_phases_pair
-xmpr1 prehb0 PRE VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpr2 preh0 DVDD PRE VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpr3 preh0 dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpr1 prehb0 PRE VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xmck1
+xmpr2 preh0 DVDD PRE VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xmck1
+xmpr3 preh0 dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xmck4
 
 * v is the middle comparator's decision VH, forced to 0 in the first integration cycle by
 * VZ. It is latched while ph1 is high: VZ falls on the same edge that opens P2, and unlatched
@@ -47,30 +47,30 @@ xmpr3 preh0 dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u p
 * ph2d falling, and a v that changed first pulsed SB or SC.
 xiv AVDD VSS VH vhb kt_phases_inv
 xsv v vb AVDD VSS kt_phases_latch
-xmv1 v vhb vs VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmv2 v VZ vs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmv3 vb VH vm VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmv4 vm vzb vs VSS sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; 1.2 V gate in a stack of three
-xmv5 vs ph1 vt VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmv7 vt n2d VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmv6 v dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmv1 v vhb vs VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 3.3 V gate, half of xmv2
+xmv2 v VZ vs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 1.2 V gate in a stack of three
+xmv3 vb VH vm VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 3.3 V gate, as xmv5
+xmv4 vm vzb vs VSS sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; 1.2 V gate in a stack of four
+xmv5 vs ph1 vt VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 3.3 V gate, the stack of three
+xmv7 vt n2d VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xmv5
+xmv6 v dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xmck4
 
 * The flash strobe is latched while ph2 and its delayed copy are high, so it cannot race the
 * logic's update of FL at the rising edge. The latch closes as ph2d falls, 11 ns after FL has
 * settled and before ph1 rises, so CKF strobes in the phase one that follows the update.
 xsfl flok flokb AVDD VSS kt_phases_latch
-xmfl1 flokb FL fs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmfl2 flok flb fs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmfl1 flokb FL fs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 1.2 V gate in a stack of two
+xmfl2 flok flb fs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xmfl1
 xmfl3 fs ph2d VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; shared by both sides
-xmfl4 flok dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmfl4 flok dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xmck4
 
 * CHOP changes on the edge that opens P2, so it is latched while ph1 is high as v is
 xsch chok chokb AVDD VSS kt_phases_latch
-xmch1 chokb CHOP chs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmch2 chok chopb chs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmch3 chs ph1 cht VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmch5 cht n2d VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmch4 chok dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmch1 chokb CHOP chs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 1.2 V gate in a stack of three
+xmch2 chok chopb chs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xmch1
+xmch3 chs ph1 cht VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 3.3 V gate, the stack of three
+xmch5 cht n2d VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xmch3
+xmch4 chok dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xmck4
 
 * NON-OVERLAP
 * Each phase waits for the other's RC delay, whose node drives the phase gate directly, so
@@ -126,9 +126,9 @@ xocm AVDD VSS n1 CKM kt_phases_drv
 
 * CKF is ph1 and fl in one driver stage
 xmf1 fp n1 AVDD AVDD sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; two in series, the driver's 4 um
-xmf2 CKF flokb fp AVDD sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmf3 CKF n1 VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmf4 CKF flokb VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmf2 CKF flokb fp AVDD sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; as xmf1
+xmf3 CKF n1 VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; the driver's 2 um
+xmf4 CKF flokb VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; as xmf3
 
 * WIRE LOADS
 cw1 P1 VSS 40f   ; wire load
@@ -150,76 +150,76 @@ cw14 CXB VSS 30f   ; wire load
 * Cross-coupled pull-ups of a DVDD to AVDD shifter
 .subckt kt_phases_pair X Y AVDD VSS
 xmp1 X Y AVDD AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak, loses to a 1.08 V pull-down at slow
-xmp2 Y X AVDD AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp2 Y X AVDD AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as xmp1
 .ends kt_phases_pair
 
 * A pair whose pull-downs are clocked also needs pull-downs of its own. Without them its low
 * node floated once the stack opened and was kicked up to 1.3 V, which left SA at 1.8 V.
 .subckt kt_phases_latch X Y AVDD VSS
-xmp1 X Y AVDD AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp2 Y X AVDD AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp1 X Y AVDD AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as in kt_phases_pair
+xmp2 Y X AVDD AVDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as xmp1
 xmn1 X Y VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; holds the low node, off while that node is written
-xmn2 Y X VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn2 Y X VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as xmn1
 .ends kt_phases_latch
 
 .subckt kt_phases_inv AVDD VSS A Y
 xmp Y A AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 0.3 ns into 30 fF at every corner
-xmn Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; ratio 2 for the mobility
 .ends kt_phases_inv
 
 * Threshold near half of AVDD, so an RC node takes as long to reach it rising as falling
 .subckt kt_phases_mid AVDD VSS A Y
-xmp Y A AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp Y A AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; weak NMOS, raises the threshold
+xmn Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum
 .ends kt_phases_mid
 
 * Rises only once A is well below the threshold of kt_sc1's input switches
 .subckt kt_phases_low AVDD VSS A Y
 xmp Y A AVDD AVDD sg13_hv_pmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; threshold near 1.1 V, raises 0.1 pF in 1 ns at slow
-xmn Y A VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmn Y A VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; as xmp
 .ends kt_phases_low
 
 .subckt kt_phases_drv AVDD VSS A Y
 xmp Y A AVDD AVDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 0.3 pF of switch gates in 0.8 ns at slow
-xmn Y A VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn Y A VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; ratio 2 for the mobility
 .ends kt_phases_drv
 
 .subckt kt_phases_nand2 AVDD VSS A B Y
 xmpa Y A AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; drives up to four driver gates, 100 fF
-xmpb Y B AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpb Y B AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; as xmpa
 xmna Y A s VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; two in series, the 1 um single
-xmnb s B VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnb s B VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; as xmna
 .ends kt_phases_nand2
 
 .subckt kt_phases_nand3 AVDD VSS A B C Y
-xmpa Y A AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpb Y B AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpc Y C AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa Y A AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; drives four driver gates, 100 fF
+xmpb Y B AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; as xmpa
+xmpc Y C AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; as xmpa
 xmna Y A s1 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; three in series, the 1 um single
-xmnb s1 B s2 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmnc s2 C VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmnb s1 B s2 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; as xmna
+xmnc s2 C VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; as xmna
 .ends kt_phases_nand3
 
 * Switch drivers with their logic in the same stage
 .subckt kt_phases_nor2 AVDD VSS A B Y
 xmpa s A AVDD AVDD sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; two in series, the driver's 4 um
-xmpb Y B s AVDD sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmna Y A VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmnb Y B VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpb Y B s AVDD sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; as xmpa
+xmna Y A VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; the driver's 2 um
+xmnb Y B VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; as xmna
 .ends kt_phases_nor2
 
 * Y = not ((A or B) and C)
 .subckt kt_phases_oai AVDD VSS A B C Y
-xmpa s A AVDD AVDD sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmpb Y B s AVDD sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmpc Y C AVDD AVDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpa s A AVDD AVDD sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; two in series, the driver's 4 um
+xmpb Y B s AVDD sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; as xmpa
+xmpc Y C AVDD AVDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; the driver's 4 um
 xmna m A VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; two in series, the driver's 2 um
-xmnb m B VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmnc Y C m VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnb m B VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xmna
+xmnc Y C m VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xmna
 .ends kt_phases_oai
 
 * One long inverter, a few ns
 .subckt kt_phases_lag AVDD VSS A Y
 xmp Y A AVDD AVDD sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; two inverters at L = 4 um gave 3.5 ns at tt
-xmn Y A VSS VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn Y A VSS VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; ratio 2 for the mobility
 .ends kt_phases_lag
