@@ -73,20 +73,22 @@ xmch5 cht n2d VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.
 xmch4 chok dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xmck4
 
 * NON-OVERLAP
-* Each phase waits for the other's RC delay, whose node drives the phase gate directly, so
-* the gap is the RC delay plus one gate. n1 and n2 carry the inverted phases.
-xn1 AVDD VSS ck r2 n1 kt_phases_nand2
-xn2 AVDD VSS ckb r1 runok n2 kt_phases_nand3
-xr1 n1 r1 VSS rppd w=0.5u l=180u b=0   ; 92 kOhm, non-overlap 10 to 20 ns
+* Each phase waits for the delayed copy of the other, so the gap is the RC delay plus three
+* gates. Bottom-plate sampling needs this order: P1D and the select lines must open before P2
+* joins the right plates to the summing node. Taken from the RC node instead, P2 closed 7.5 ns
+* before P1D opened. n1 and n2 carry the inverted phases.
+xn1 AVDD VSS ck n2d n1 kt_phases_nand2
+xn2 AVDD VSS ckb n1d runok n2 kt_phases_nand3
+xr1 n1 r1 VSS rppd w=0.5u l=120u b=0   ; 62 kOhm, non-overlap 10 to 20 ns
 xc1 r1 VSS cap_cmim w=12.8u l=12.8u   ; 0.25 pF
-xr2 n2 r2 VSS rppd w=0.5u l=180u b=0
-xc2 r2 VSS cap_cmim w=12.8u l=12.8u
+xr2 n2 r2 VSS rppd w=0.5u l=120u b=0   ; as xr1
+xc2 r2 VSS cap_cmim w=12.8u l=12.8u   ; as xc1
 xi1 AVDD VSS n1 ph1 kt_phases_inv
 xi2 AVDD VSS n2 ph2 kt_phases_inv
 xd1 AVDD VSS r1 ph1d kt_phases_mid
 xd2 AVDD VSS r2 ph2d kt_phases_mid
-xd1b AVDD VSS ph1d n1d kt_phases_inv
-xd2b AVDD VSS ph2d n2d kt_phases_inv
+xd1b AVDD VSS ph1d n1d kt_phases_drv   ; six gates and a stack, 70 fF
+xd2b AVDD VSS ph2d n2d kt_phases_drv
 
 * DAC SELECT
 * Each select line is one gate sized as a driver. v only moves while ph1 is high and ph2d
