@@ -1,0 +1,105 @@
+# Devices and gate stages of kt_phases
+
+A whole-circuit conversion spends most of its Newton iterations in the 40 ns after each clock
+edge, while gate stages in kt_phases switch one after another, and every PSP103 device is
+evaluated at every iteration. kt_phases was therefore redrawn with fewer devices and fewer
+stages between CLK and the switch gates. Its ports and their order are unchanged.
+
+## Design
+
+- The DVDD to AVDD shifters are bare cross-coupled PMOS pairs. Each pair is pulled down on
+  one side by an NMOS whose gate is the logic line and on the other by an NMOS whose gate is
+  on DVDD and whose source is the logic line. The second conducts while the line is low, so
+  it replaces the inverter on DVDD, and with DVDD absent it is off.
+- The clock gate with RUN is folded into the clock shifter (two NMOS in series on ckb, one
+  source-driven NMOS each for CLK and RUN on ck).
+- The latches for v, the flash strobe, the chopper state and run are shifters whose write
+  stack is clocked (ph1 and n2d, or ph2d). They carry their own weak NMOS pull-downs as well,
+  so the low node is held while the stack is open.
+- Each phase waits for the delayed copy of the other (n1 = NAND of ck and n2d, n2 = NAND of
+  ckb, n1d and run). The delay is 62 kOhm of rppd and 0.25 pF of MIM into an inverter whose
+  threshold is near half of AVDD.
+- Each select line (SA to SD) and each chopper line (CS, CX) is one gate sized as a driver.
+  CSB and CXB come from inverters with a threshold near 1.1 V, so the PMOS gate of a set
+  rises only once its NMOS gate is low. The other set waits for that PMOS gate through one
+  inverter of L = 8 um.
+
+DVOK still forces every shifter and latch to its idle state (ck, run, the reset and preset
+requests, v, the strobe and the chopper state low) while DVDD is absent.
+
+## Counts
+
+| | before | after |
+|---|---|---|
+| MOS devices | 297 | 151 |
+| rppd, MIM | 3, 3 | 2, 2 |
+
+Stages are counted node by node along the slower edge from CLK: every gate output and every
+side of a shifter pair that switches in series, with the RC nodes left out. Counted the same
+way, the old cell had 10 from CLK to P1 and 13 to P2.
+
+| switch gate | stages after | path, rising CLK or falling CLK |
+|---|---|---|
+| P1 | 4 | ckb, ck, n1, P1 |
+| P1B | 5 | ckb, ck, n1, ph1, P1B |
+| P2 | 6 | ck, n1, (RC) ph1d, n1d, n2, P2 |
+| P2B | 7 | ck, n1, (RC) ph1d, n1d, n2, ph2, P2B |
+| P1D, P1DB | 6, 5 | ckb, ck, n1, (RC) ph1d, n1d, P1D |
+| P2D, P2DB | 8, 7 | ck, n1, (RC) ph1d, n1d, n2, (RC) ph2d, n2d, P2D |
+| SA to SD | 8 | as P2D, the last stage the select gate |
+| CKM, CKF | 4 | as P1 |
+| CS or CX going off | 7 | ckb, ck, n1, ph1, the chopper latch's two nodes, CS |
+| CSB, then CX, CXB | 8, 10, 11 | CSB, lag, CX, CXB |
+
+The chopper lines switch only on a cycle whose CHOP differs from the last one.
+
+At tt, a scratch transient of kt_phases alone over 11.5 us of the same sequence took 31.7 s
+against 78.5 s for the old cell, with 49 200 against 55 600 Newton iterations.
+
+## Results
+
+The phases bench, `signoff sim signoff/kaytherm.toml phases` at each corner and
+`signoff sim tools/crossings.toml phases` at the crossings of doc/notes/crossings.md,
+schematic, default seed:
+
+| figure | limit | tt | slow | fast | fast_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|
+| nonoverlap_min_ns | at least 10 | 14.09 | 16.10 | 12.50 | 12.67 | 11.45 | 17.66 |
+| nonoverlap_max_ns | at most 20 | 14.81 | 16.92 | 13.22 | 13.49 | 12.20 | 18.44 |
+| run_p2_v | at most 0.3 V | 0.0008 | 0.0002 | 0.0014 | 0.0007 | 0.0003 | 0.0014 |
+| nodvdd_ua | none | 0.0002 | 0.0001 | 0.017 | 0.014 | 0.0001 | 0.017 |
+| nodvdd_high_v | at most 0.3 V | 8e-6 | 7e-6 | 1e-5 | 1e-5 | 7e-6 | 1e-5 |
+
+slow_cold gave the same figures as slow.
+
+The bench does not read the chopper or the order of the delayed lines, so a scratch deck
+drove kt_phases with RUN, RST, PRE, VZ, VH, FL and CHOP as the logic does and DVOK rising
+after power-up. Its outputs, sampled 50 ns after each edge, match the old cell at tt, slow
+and fast, except before the first phase two after RUN, where the old cell's latches had not
+yet been written, and where the old cell raced (below). At every corner of the table:
+
+- The break between the chopper sets is 3.35 to 4.73 ns, from the last gate of the set going
+  off within 0.3 V of its off rail to the first gate of the other set within 0.3 V of leaving
+  its rail (3.45 ns for the old cell at tt).
+- CS is at most 1.17 V when CSB starts to rise, below the lowest summing-node level of
+  1.25 V, so the input switches are off before the output switches open.
+- P2 rises 0.09 to 0.14 ns after P1D falls, and P1 0.25 to 0.33 ns after P2D falls, at half
+  of AVDD (the old cell: -0.09 to 0.28 ns).
+
+The old cell latched CHOP through a transmission gate on ph1, which still conducted when
+CHOP changed 1.5 ns after the falling edge at slow, so the chopper swapped half a cycle
+early. It also latched FL on ph2, which at fast closed before FL changed, so CKF followed FL
+one cycle later than at tt. The new cell does the same at every corner.
+
+## Failures met
+
+- Non-overlap 9.84 ns at fast. The first version took each phase from the other's RC node
+  directly, one gate after the delay. A longer delay (92 kOhm) fixed the gap, but see below.
+- SA at 1.8 V in phase two. The latches were bare PMOS pairs written by a clocked stack, so
+  the low node floated once the stack opened and was kicked up to 1.3 V. Fix: a weak NMOS
+  pull-down on each side (0.5 um by 1 um), off on the side being written.
+- P2 closed 7.5 ns before P1D opened, and the select lines also opened after P2 had joined
+  the right plates to the summing node, which spoils bottom-plate sampling. Taking each phase
+  from the other's RC node had made the delayed copies lag the other phase. Fix: each phase
+  waits for n1d or n2d again, the delays are back at 62 kOhm, and the inverters on n1d and n2d
+  are sized as drivers.
