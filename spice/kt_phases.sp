@@ -87,8 +87,8 @@ xi1 AVDD VSS n1 ph1 kt_phases_inv
 xi2 AVDD VSS n2 ph2 kt_phases_inv
 xd1 AVDD VSS r1 ph1d kt_phases_mid
 xd2 AVDD VSS r2 ph2d kt_phases_mid
-xd1b AVDD VSS ph1d n1d kt_phases_drv   ; six gates and a stack, 70 fF
-xd2b AVDD VSS ph2d n2d kt_phases_drv
+xd1b AVDD VSS ph1d n1d kt_phases_drv   ; up to six driver-sized gates, 70 fF
+xd2b AVDD VSS ph2d n2d kt_phases_drv   ; as xd1b
 
 * DAC SELECT
 * Each select line is one gate sized as a driver. v only moves while ph1 is high and ph2d

@@ -34,24 +34,27 @@ requests, v, the strobe and the chopper state low) while DVDD is absent.
 | MOS devices | 297 | 151 |
 | rppd, MIM | 3, 3 | 2, 2 |
 
-Stages are counted node by node along the slower edge from CLK: every gate output and every
-side of a shifter pair that switches in series, with the RC nodes left out. Counted the same
-way, the old cell had 10 from CLK to P1 and 13 to P2.
+Stages are counted node by node: every gate output and every side of a shifter pair that
+switches in series, along the edge that sets the timing. A phase ends in a burst of stages
+right after the clock edge, and the next phase and the delayed lines begin in a second burst
+one RC delay later, so the two are counted apart.
 
-| switch gate | stages after | path, rising CLK or falling CLK |
-|---|---|---|
-| P1 | 4 | ckb, ck, n1, P1 |
-| P1B | 5 | ckb, ck, n1, ph1, P1B |
-| P2 | 6 | ck, n1, (RC) ph1d, n1d, n2, P2 |
-| P2B | 7 | ck, n1, (RC) ph1d, n1d, n2, ph2, P2B |
-| P1D, P1DB | 6, 5 | ckb, ck, n1, (RC) ph1d, n1d, P1D |
-| P2D, P2DB | 8, 7 | ck, n1, (RC) ph1d, n1d, n2, (RC) ph2d, n2d, P2D |
-| SA to SD | 8 | as P2D, the last stage the select gate |
-| CKM, CKF | 4 | as P1 |
-| CS or CX going off | 7 | ckb, ck, n1, ph1, the chopper latch's two nodes, CS |
-| CSB, then CX, CXB | 8, 10, 11 | CSB, lag, CX, CXB |
+| switch gate | after the clock edge, before | after | after the RC delay, before | after |
+|---|---|---|---|---|
+| P1, P2 (ending) | 8, 9 | 3 | | |
+| P1, P2 (starting) | | | 6 | 4 |
+| P1B, P2B | 7, 8 | 4 | 5 | 5 |
+| P1D, P2D | | | 3 | 3 |
+| P1DB, P2DB | | | 2 | 2 |
+| SA to SD | | | 5 | 3 |
+| CKM, CKF | 8 | 3 | 6 | 4 |
 
-The chopper lines switch only on a cycle whose CHOP differs from the last one.
+The new paths are ck, n1, P1 after a falling CLK and ckb, n2, P2 after a rising one, then
+ph2d, n2d, n1, P1 and ph1d, n1d, n2, P2 after the delays. The old cell had the DVDD clock
+gate, both sides of the shifter and its output inverter, a NOR and three inverters ahead of
+P1's driver. The chopper lines follow ph1 (4 stages after the delay) through the chopper
+latch, so CS or CX goes off 3 stages after ph1 and the other set's gates come on 6 and 7
+stages after it. The chopper lines switch only on a cycle whose CHOP differs from the last one.
 
 At tt, a scratch transient of kt_phases alone over 11.5 us of the same sequence took 31.7 s
 against 78.5 s for the old cell, with 49 200 against 55 600 Newton iterations.
