@@ -23,11 +23,11 @@ xmck4 ck dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2
 
 * The logic raises RUN while CLK is high, so a shifted RUN that reached the phase-two gate
 * ahead of the gated clock let phi2 pulse before the first phi1. run therefore sets only
-* while ph1 is high and clears as soon as RUN falls.
+* while P1 is high and clears as soon as RUN falls.
 xsrun runok runokb AVDD VSS kt_phases_latch
 xmrn1 runok DVDD RUN VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xmck1
 xmrn2 runokb RUN rs1 VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 1.2 V gate, as xmck1
-xmrn3 rs1 ph1 VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 3.3 V gate, half the width of the 1.2 V device
+xmrn3 rs1 P1 VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 3.3 V gate, half the width of the 1.2 V device
 xmrn4 runok dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xmck4
 
 xsrst rsth0 rsthb0 AVDD VSS kt_phases_pair
@@ -41,9 +41,9 @@ xmpr2 preh0 DVDD PRE VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd
 xmpr3 preh0 dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xmck4
 
 * v is the middle comparator's decision VH, forced to 0 in the first integration cycle by
-* VZ. It is latched while ph1 is high: VZ falls on the same edge that opens P2, and unlatched
+* VZ. It is latched while P1 is high: VZ falls on the same edge that opens P2, and unlatched
 * it switched the left plates before P2 had opened, which cost the first cycle a quarter of
-* its charge. The latch also waits for ph2d to fall, because ph1 rises within a gate delay of
+* its charge. The latch also waits for ph2d to fall, because P1 rises a few gate delays after
 * ph2d falling, and a v that changed first pulsed SB or SC.
 xiv AVDD VSS VH vhb kt_phases_inv
 xsv v vb AVDD VSS kt_phases_latch
@@ -51,47 +51,45 @@ xmv1 v vhb vs VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u 
 xmv2 v VZ vs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 1.2 V gate in a stack of three
 xmv3 vb VH vm VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 3.3 V gate, as xmv5
 xmv4 vm vzb vs VSS sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; 1.2 V gate in a stack of four
-xmv5 vs ph1 vt VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 3.3 V gate, the stack of three
+xmv5 vs P1 vt VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 3.3 V gate, the stack of three
 xmv7 vt n2d VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xmv5
 xmv6 v dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xmck4
 
-* The flash strobe is latched while ph2 and its delayed copy are high, so it cannot race the
+* The flash strobe is latched while P2 and its delayed copy are high, so it cannot race the
 * logic's update of FL at the rising edge. The latch closes as ph2d falls, 11 ns after FL has
-* settled and before ph1 rises, so CKF strobes in the phase one that follows the update.
+* settled and before P1 rises, so CKF strobes in the phase one that follows the update.
 xsfl flok flokb AVDD VSS kt_phases_latch
 xmfl1 flokb FL fs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 1.2 V gate in a stack of two
 xmfl2 flok flb fs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xmfl1
 xmfl3 fs ph2d VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; shared by both sides
 xmfl4 flok dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xmck4
 
-* CHOP changes on the edge that opens P2, so it is latched while ph1 is high as v is
+* CHOP changes on the edge that opens P2, so it is latched while P1 is high as v is
 xsch chok chokb AVDD VSS kt_phases_latch
 xmch1 chokb CHOP chs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 1.2 V gate in a stack of three
 xmch2 chok chopb chs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xmch1
-xmch3 chs ph1 cht VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 3.3 V gate, the stack of three
+xmch3 chs P1 cht VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 3.3 V gate, the stack of three
 xmch5 cht n2d VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xmch3
 xmch4 chok dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xmck4
 
 * NON-OVERLAP
 * Each phase waits for the delayed copy of the other, so the gap is the RC delay plus three
 * gates. Bottom-plate sampling needs this order: P1D and the select lines must open before P2
-* joins the right plates to the summing node. Taken from the RC node instead, P2 closed 7.5 ns
-* before P1D opened. n1 and n2 carry the inverted phases.
+* joins the right plates to the summing node. n1 and n2 carry the inverted phases, and P1B
+* and P2B are driven from P1 and P2.
 xn1 AVDD VSS ck n2d n1 kt_phases_nand2
 xn2 AVDD VSS ckb n1d runok n2 kt_phases_nand3
 xr1 n1 r1 VSS rppd w=0.5u l=120u b=0   ; 62 kOhm, non-overlap 10 to 20 ns
 xc1 r1 VSS cap_cmim w=12.8u l=12.8u   ; 0.25 pF
 xr2 n2 r2 VSS rppd w=0.5u l=120u b=0   ; as xr1
 xc2 r2 VSS cap_cmim w=12.8u l=12.8u   ; as xc1
-xi1 AVDD VSS n1 ph1 kt_phases_inv
-xi2 AVDD VSS n2 ph2 kt_phases_inv
 xd1 AVDD VSS r1 ph1d kt_phases_mid
 xd2 AVDD VSS r2 ph2d kt_phases_mid
 xd1b AVDD VSS ph1d n1d kt_phases_drv   ; up to six driver-sized gates, 70 fF
 xd2b AVDD VSS ph2d n2d kt_phases_drv   ; as xd1b
 
 * DAC SELECT
-* Each select line is one gate sized as a driver. v only moves while ph1 is high and ph2d
+* Each select line is one gate sized as a driver. v only moves while P1 is high and ph2d
 * low, when SB and SD are held low and SA and SC follow ph1d alone.
 xsa AVDD VSS n2d v n1d SA kt_phases_oai
 xsb AVDD VSS n2d vb SB kt_phases_nor2
@@ -113,9 +111,9 @@ xcxb AVDD VSS CX CXB kt_phases_low
 
 * DRIVERS
 xo1 AVDD VSS n1 P1 kt_phases_drv
-xo1b AVDD VSS ph1 P1B kt_phases_drv
+xo1b AVDD VSS P1 P1B kt_phases_drv
 xo2 AVDD VSS n2 P2 kt_phases_drv
-xo2b AVDD VSS ph2 P2B kt_phases_drv
+xo2b AVDD VSS P2 P2B kt_phases_drv
 xo3 AVDD VSS n1d P1D kt_phases_drv
 xo3b AVDD VSS ph1d P1DB kt_phases_drv
 xo4 AVDD VSS n2d P2D kt_phases_drv
@@ -126,7 +124,7 @@ xop AVDD VSS prehb0 PREH kt_phases_drv
 xopb AVDD VSS preh0 PREHB kt_phases_drv
 xocm AVDD VSS n1 CKM kt_phases_drv
 
-* CKF is ph1 and fl in one driver stage
+* CKF is P1 and fl in one driver stage
 xmf1 fp n1 AVDD AVDD sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; two in series, the driver's 4 um
 xmf2 CKF flokb fp AVDD sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; as xmf1
 xmf3 CKF n1 VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; the driver's 2 um
