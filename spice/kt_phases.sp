@@ -43,8 +43,8 @@ xmpr3 preh0 dvokb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u p
 * v is the middle comparator's decision VH, forced to 0 in the first integration cycle by
 * VZ. It is latched while P1 is high: VZ falls on the same edge that opens P2, and unlatched
 * it switched the left plates before P2 had opened, which cost the first cycle a quarter of
-* its charge. The latch also waits for ph2d to fall, because P1 rises a few gate delays after
-* ph2d falling, and a v that changed first pulsed SB or SC.
+* its charge. The latch also waits for ph2d to fall, because P1 rises a few gate delays after ph2d
+* falls, and a v that changed first pulsed SB or SC.
 xiv AVDD VSS VH vhb kt_phases_inv
 xsv v vb AVDD VSS kt_phases_latch
 xmv1 v vhb vs VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 3.3 V gate, half of xmv2

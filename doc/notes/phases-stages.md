@@ -23,6 +23,8 @@ stages between CLK and the switch gates. Its ports and their order are unchanged
   CSB and CXB come from inverters with a threshold near 1.1 V, so the PMOS gate of a set
   rises only once its NMOS gate is low. The other set waits for that PMOS gate through one
   inverter of L = 8 um.
+- P1B and P2B are driven from P1 and P2, and P1 clocks the latches, so the phases need no
+  inverters of their own.
 
 DVOK still forces every shifter and latch to its idle state (ck, run, the reset and preset
 requests, v, the strobe and the chopper state low) while DVDD is absent.
@@ -31,7 +33,7 @@ requests, v, the strobe and the chopper state low) while DVDD is absent.
 
 | | before | after |
 |---|---|---|
-| MOS devices | 297 | 151 |
+| MOS devices | 297 | 147 |
 | rppd, MIM | 3, 3 | 2, 2 |
 
 Stages are counted node by node: every gate output and every side of a shifter pair that
@@ -52,12 +54,12 @@ one RC delay later, so the two are counted apart.
 The new paths are ck, n1, P1 after a falling CLK and ckb, n2, P2 after a rising one, then
 ph2d, n2d, n1, P1 and ph1d, n1d, n2, P2 after the delays. The old cell had the DVDD clock
 gate, both sides of the shifter and its output inverter, a NOR and three inverters ahead of
-P1's driver. The chopper lines follow ph1 (4 stages after the delay) through the chopper
-latch, so CS or CX goes off 3 stages after ph1 and the other set's gates come on 6 and 7
+P1's driver. The chopper lines follow P1 (4 stages after the delay) through the chopper
+latch, so CS or CX goes off 3 stages after P1 and the other set's gates come on 6 and 7
 stages after it. The chopper lines switch only on a cycle whose CHOP differs from the last one.
 
-At tt, a scratch transient of kt_phases alone over 11.5 us of the same sequence took 31.7 s
-against 78.5 s for the old cell, with 49 200 against 55 600 Newton iterations.
+At tt, a scratch transient of kt_phases alone over 11.5 us of the sequence below took 35 s
+against 81 s for the old cell, with 49 300 against 55 900 Newton iterations.
 
 ## Results
 
@@ -67,32 +69,31 @@ schematic, default seed:
 
 | figure | limit | tt | slow | fast | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|
-| nonoverlap_min_ns | at least 10 | 14.09 | 16.10 | 12.50 | 12.67 | 11.45 | 17.66 |
-| nonoverlap_max_ns | at most 20 | 14.81 | 16.92 | 13.22 | 13.49 | 12.20 | 18.44 |
-| run_p2_v | at most 0.3 V | 0.0008 | 0.0002 | 0.0014 | 0.0007 | 0.0003 | 0.0014 |
+| nonoverlap_min_ns | at least 10 | 14.01 | 16.02 | 12.43 | 12.58 | 11.38 | 17.59 |
+| nonoverlap_max_ns | at most 20 | 14.86 | 16.97 | 13.27 | 13.56 | 12.25 | 18.50 |
+| run_p2_v | at most 0.3 V | 0.0007 | 0.0002 | 0.0013 | 0.0007 | 0.0003 | 0.0013 |
 | nodvdd_ua | none | 0.0002 | 0.0001 | 0.017 | 0.014 | 0.0001 | 0.017 |
-| nodvdd_high_v | at most 0.3 V | 8e-6 | 7e-6 | 1e-5 | 1e-5 | 7e-6 | 1e-5 |
+| nodvdd_high_v | at most 0.3 V | 7e-6 | 7e-6 | 1e-5 | 9e-6 | 6e-6 | 1e-5 |
 
 slow_cold gave the same figures as slow.
 
 The bench does not read the chopper or the order of the delayed lines, so a scratch deck
-drove kt_phases with RUN, RST, PRE, VZ, VH, FL and CHOP as the logic does and DVOK rising
-after power-up. Its outputs, sampled 50 ns after each edge, match the old cell at tt, slow
+drove kt_phases with RUN, VZ, FL and CHOP changing 1.5 ns after rising clock edges, VH
+changing in phase one, pulses on RST and PRE, and DVOK rising after power-up. Its outputs, sampled 50 ns after each edge, match the old cell at tt, slow
 and fast, except before the first phase two after RUN, where the old cell's latches had not
 yet been written, and where the old cell raced (below). At every corner of the table:
 
-- The break between the chopper sets is 3.35 to 4.73 ns, from the last gate of the set going
+- The break between the chopper sets is 3.34 to 4.73 ns, from the last gate of the set going
   off within 0.3 V of its off rail to the first gate of the other set within 0.3 V of leaving
-  its rail (3.45 ns for the old cell at tt).
-- CS is at most 1.17 V when CSB starts to rise, below the lowest summing-node level of
+  its rail (the old cell: 3.45 ns at tt, 3.19 ns at slow, 4.09 ns at fast).
+- CS is at most 1.15 V when CSB starts to rise, below the lowest summing-node level of
   1.25 V, so the input switches are off before the output switches open.
-- P2 rises 0.09 to 0.14 ns after P1D falls, and P1 0.25 to 0.33 ns after P2D falls, at half
-  of AVDD (the old cell: -0.09 to 0.28 ns).
+- P2 rises 0.11 to 0.16 ns after P1D falls, and P1 0.32 to 0.42 ns after P2D falls, at half
+  of AVDD (the old cell at tt, slow and fast: -0.09 to 0.28 ns).
 
-The old cell latched CHOP through a transmission gate on ph1, which still conducted when
-CHOP changed 1.5 ns after the falling edge at slow, so the chopper swapped half a cycle
-early. It also latched FL on ph2, which at fast closed before FL changed, so CKF followed FL
-one cycle later than at tt. The new cell does the same at every corner.
+With FL changing 1.5 ns after the rising edge, the old cell latched it on ph2, which at fast
+had already closed, so CKF followed FL one cycle later than at tt. The new cell holds the
+latch open until ph2d falls and gives the tt order at every corner.
 
 ## Failures met
 
