@@ -51,6 +51,10 @@ L = 4 um a scratch run of kt_phases alone, with the switch gates as loads, gave 
 3.17 ns at slow and 4.10 ns at fast. In every case the NMOS gate of the set going off is low
 0.22 to 0.28 ns before its PMOS gate starts to rise.
 
+kt_phases now makes each PMOS gate with an inverter of the NMOS gate whose threshold is near
+1.1 V, in place of the NOR, and the lag is one inverter of L = 8 um. The break and the order
+are measured again in doc/notes/phases-stages.md.
+
 ## Settling, phase margin and DVOK
 
 The scratch transient above, with the fix, settles U1 to 0.1 % of its 0.19 V step 390 ns after

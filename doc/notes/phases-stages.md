@@ -91,6 +91,11 @@ yet been written, and where the old cell raced (below). At every corner of the t
 - P2 rises 0.11 to 0.16 ns after P1D falls, and P1 0.32 to 0.42 ns after P2D falls, at half
   of AVDD (the old cell at tt, slow and fast: -0.09 to 0.28 ns).
 
+The same deck with DVDD collapsing during a conversion and DVOK falling 50 ns later keeps P1,
+P2, CKM and CKF below 0.5 mV at tt and slow. Its logic inputs kept toggling at 1.2 V, which
+the logic cannot do without DVDD, and with them the cell drew 31 uA at tt and 18 uA at slow
+(the old cell 128 and 101 uA). With every input low, as in the bench, it draws 0.2 nA.
+
 With FL changing 1.5 ns after the rising edge, the old cell latched it on ph2, which at fast
 had already closed, so CKF followed FL one cycle later than at tt. The new cell holds the
 latch open until ph2d falls and gives the tt order at every corner.
