@@ -14,14 +14,14 @@ stages between CLK and the switch gates. Its ports and their order are unchanged
 - The clock gate with RUN is folded into the clock shifter (two NMOS in series on ckb, one
   source-driven NMOS each for CLK and RUN on ck).
 - The latches for v, the flash strobe, the chopper state and run are shifters whose write
-  stack is clocked (ph1 and n2d, or ph2d). They carry their own weak NMOS pull-downs as well,
+  stack is clocked (P1 and n2d, or ph2d). They carry their own weak NMOS pull-downs as well,
   so the low node is held while the stack is open.
 - Each phase waits for the delayed copy of the other (n1 = NAND of ck and n2d, n2 = NAND of
   ckb, n1d and run). The delay is 62 kOhm of rppd and 0.25 pF of MIM into an inverter whose
   threshold is near half of AVDD.
 - Each select line (SA to SD) and each chopper line (CS, CX) is one gate sized as a driver.
   CSB and CXB come from inverters with a threshold near 1.1 V, so the PMOS gate of a set
-  rises only once its NMOS gate is low. The other set waits for that PMOS gate through one
+  rises only once its NMOS gate is below the summing nodes. The other set waits for that PMOS gate through one
   inverter of L = 8 um.
 - P1B and P2B are driven from P1 and P2, and P1 clocks the latches, so the phases need no
   inverters of their own.
@@ -94,7 +94,7 @@ yet been written, and where the old cell raced (below). At every corner of the t
 The same deck with DVDD collapsing during a conversion and DVOK falling 50 ns later keeps P1,
 P2, CKM and CKF below 0.5 mV at tt and slow. Its logic inputs kept toggling at 1.2 V, which
 the logic cannot do without DVDD, and with them the cell drew 31 uA at tt and 18 uA at slow
-(the old cell 128 and 101 uA). With every input low, as in the bench, it draws 0.2 nA.
+(the old cell 128 and 101 uA). With every input low, as in the bench, it draws 0.2 nA at tt and 17 nA at fast.
 
 With FL changing 1.5 ns after the rising edge, the old cell latched it on ph2, which at fast
 had already closed, so CKF followed FL one cycle later than at tt. The new cell holds the
