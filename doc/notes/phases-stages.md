@@ -21,8 +21,8 @@ stages between CLK and the switch gates. Its ports and their order are unchanged
   threshold is near half of AVDD.
 - Each select line (SA to SD) and each chopper line (CS, CX) is one gate sized as a driver.
   CSB and CXB come from inverters with a threshold near 1.1 V, so the PMOS gate of a set
-  rises only once its NMOS gate is below the summing nodes. The other set waits for that PMOS gate through one
-  inverter of L = 8 um.
+  rises only once its NMOS gate is below the summing nodes. The other set waits for that
+  PMOS gate through one inverter of L = 8 um.
 - P1B and P2B are driven from P1 and P2, and P1 clocks the latches, so the phases need no
   inverters of their own.
 
