@@ -5,7 +5,6 @@ kt_ota1 loop gain in its integration network
 * SUPPLIES AND REFERENCES
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-vref ref 0 1.1
 
 * BIAS LOADS
 * kt_ota2's reference diode on IBO2, a comparator's two diodes on each IBCk
@@ -17,58 +16,27 @@ xm1 IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.76u
 xm2 IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 .ends comp_ref
 
-* INTEGRATION NETWORK HALF
-* The loop opens at the OTA input. vinj is a series voltage injection and iinj a
-* shunt current injection, one of them active in each copy below, so that the two
-* copies together give the loop gain with the gate load on the network side.
-.subckt int1_half out sum gate vcm ref cmfb params: vi=0 ii=0 ph=0
-xcint1 sum out cap_cmim w=9.08u l=9.08u
-xcint2 sum out cap_cmim w=9.08u l=9.08u
-xcint3 sum out cap_cmim w=9.08u l=9.08u
-xcint4 sum out cap_cmim w=9.08u l=9.08u
-xcint5 sum out cap_cmim w=9.08u l=9.08u
-xcint6 sum out cap_cmim w=9.08u l=9.08u
-xcint7 sum out cap_cmim w=9.08u l=9.08u
-xcint8 sum out cap_cmim w=9.08u l=9.08u
-rdc sum out 10g
-xcs1 sum ins cap_cmim w=9.08u l=9.08u
-xcs2 sum ins cap_cmim w=9.08u l=9.08u
-xcd1 sum ind cap_cmim w=9.08u l=9.08u
-xcd2 sum ind cap_cmim w=9.08u l=9.08u
-xcd3 sum ind cap_cmim w=9.08u l=9.08u
-xcd4 sum ind cap_cmim w=9.08u l=9.08u
-xcd5 sum ind cap_cmim w=9.08u l=9.08u
-xcd6 sum ind cap_cmim w=9.08u l=9.08u
-xcd7 sum ind cap_cmim w=9.08u l=9.08u
-xcd8 sum ind cap_cmim w=9.08u l=9.08u
-xcd9 sum ind cap_cmim w=9.08u l=9.08u
-xcd10 sum ind cap_cmim w=9.08u l=9.08u
-xcd11 sum ind cap_cmim w=9.08u l=9.08u
-xcd12 sum ind cap_cmim w=9.08u l=9.08u
-xcd13 sum ind cap_cmim w=9.08u l=9.08u
-xcd14 sum ind cap_cmim w=9.08u l=9.08u
-xcd15 sum ind cap_cmim w=9.08u l=9.08u
-rsws ins ref 1k
-rswd ind ref 1k
-cw_sum sum 0 20f
-vinj gate sum dc 0 ac {vi} {ph}
-iinj 0 gate dc 0 ac {ii} {ph}
+* NEXT STAGE
+* kt_sc2's sampling caps, open from U1 in phase two with their left plates shorted
+.subckt next_half u1 short vcm p1d p1db p2d p2db avdd
+xc vcm plate cap_cmim w=9.07u l=9.07u
+xs1 plate p1d u1 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2 plate p1db u1 avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs3 plate p2d short 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs4 plate p2db short avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends next_half
 
-* next stage sampling cap and CMFB caps
-xcload out load cap_cmim w=9.08u l=9.08u
-rswl load vcm 1k
-xccm out cmfb cap_cmim w=5.75u l=5.75u
-xccs out cmfb cap_cmim w=4.05u l=4.05u
-cw_out out 0 50f
-.ends int1_half
-
-* OTA IN ITS LOOP
-* Each copy has its own kt_bias, so both copies sit at the same operating point.
-.subckt int1_loop avdd dvdd ref params: vi=0 ii=0
+* FIRST INTEGRATOR IN PHASE TWO
+* kt_sc1 and kt_ota1 as kt_int1 joins them, with the loop opened between kt_sc1's OTAP and
+* OTAN and the OTA's inputs. P2, SA, SD and CS are high and P1, SB, SC, CX, RSTH and PREH low,
+* so each right plate sits on its summing node and the chopper is straight. vinj is a series
+* voltage injection and iinj a shunt current injection, one of them active in each copy, and
+* the two copies together give the loop gain with the gate load on the OTA side. Each copy
+* has its own kt_bias, so both sit at the same operating point.
+.subckt int1_loop avdd dvdd params: vi=0 ii=0
 xbias avdd dvdd 0 dvdd vbe1 vbe8 vcm ibo1 ibo2 ibc1 ibc2 ibc3 ibc4 ibc5 ibc6 ibc7 enh bias_ok
 + dvok kt_bias
 vib ibias ibo1 0
-xdut avdd 0 inp inn outp outn cmfb vcmb ibias kt_ota1
 xl2 avdd ibo2 ota2_ref
 xlc1 avdd ibc1 comp_ref
 xlc2 avdd ibc2 comp_ref
@@ -79,19 +47,34 @@ xlc6 avdd ibc6 comp_ref
 xlc7 avdd ibc7 comp_ref
 cl1 vbe1 0 2p
 cl8 vbe8 0 2p
-xhalfp outp sump inn vcm ref cmfb int1_half vi={vi} ii={ii} ph=0
-xhalfn outn sumn inp vcm ref cmfb int1_half vi={vi} ii={ii} ph=180
 
-* The refreshed CMFB caps hold VCM - VCMB, so CMFB = VCMB + (Vocm - VCM) at DC.
-* The source acts through 10 GOhm only, which is open above a few Hz.
+xsc avdd 0 vbe1 vbe8 vcm scp scn otaop otaon outp outn cmfb vcmb 0 avdd avdd 0 0 avdd 0 avdd
++ avdd 0 0 avdd 0 avdd 0 avdd avdd 0 0 avdd kt_sc1
+xdut avdd 0 inp inn otaop otaon cmfb vcmb ibias kt_ota1
+
+* LOOP BREAK
+vinjp inp scp dc 0 ac {vi} 0
+iinjp 0 inp dc 0 ac {ii} 0
+vinjn inn scn dc 0 ac {vi} 180
+iinjn 0 inn dc 0 ac {ii} 180
+
+* DC PATHS
+* 10 GOhm across each Cint1 sets the summing nodes, and the refreshed CMFB caps hold
+* VCM - VCMB, so CMFB = VCMB + (Vocm - VCM) at DC. Both are open above a few Hz.
+rdcp scn outp 10g
+rdcn scp outn 10g
 rcmp outp ocm 10g
 rcmn outn ocm 10g
 bcm cmdc 0 v = v(ocm) - v(vcm) + v(vcmb)
 rcm cmdc cmfb 10g
+
+xnp outp mid vcm 0 avdd avdd 0 avdd next_half
+xnn outn mid vcm 0 avdd avdd 0 avdd next_half
+rmid mid vcm 100g
 .ends int1_loop
 
-xvolt avdd dvdd ref int1_loop vi=0.5 ii=0
-xcurr avdd dvdd ref int1_loop vi=0 ii=0.5
+xvolt avdd dvdd int1_loop vi=0.5 ii=0
+xcurr avdd dvdd int1_loop vi=0 ii=0.5
 
 .control
 * BIAS AT THE OPERATING POINT
@@ -110,10 +93,10 @@ end
 ac dec 40 1 1g
 
 * LOOP GAIN
-let vx = v(xvolt.inn) - v(xvolt.inp)
-let vy = v(xvolt.sump) - v(xvolt.sumn)
+let vx = v(xvolt.inp) - v(xvolt.inn)
+let vy = v(xvolt.scp) - v(xvolt.scn)
 let tv = -vy / vx
-let inet = i(v.xcurr.xhalfp.vinj) - i(v.xcurr.xhalfn.vinj)
+let inet = i(v.xcurr.vinjp) - i(v.xcurr.vinjn)
 let ti = inet / (1 - inet)
 let loop = (tv * ti - 1) / (tv + ti + 2)
 let loopdb = db(loop)
@@ -121,7 +104,7 @@ let loopph = 180 / pi * cph(loop)
 let freq = real(frequency)
 
 * OTA GAIN
-let gain = (v(xvolt.outp) - v(xvolt.outn)) / (v(xvolt.inp) - v(xvolt.inn))
+let gain = (v(xvolt.otaop) - v(xvolt.otaon)) / (v(xvolt.inp) - v(xvolt.inn))
 let gaindb = db(gain)
 
 * UNITY CROSSING

@@ -17,6 +17,9 @@ xmp_bpx PBX VBPC AVDD AVDD sg13_hv_pmos w=1u l=3u ng=1 as=0.38p ad=0.38p ps=2.76
 xmp_tail TAIL IBIAS AVDD AVDD sg13_hv_pmos w=60u l=2u ng=1 as=22.8p ad=22.8p ps=121u pd=121u   ; 2.5 IBIAS, gm/ID 9
 xmp_inp FN INP TAIL TAIL sg13_hv_pmos w=30u l=1u ng=1 as=11.4p ad=11.4p ps=60.8u pd=60.8u   ; gm/ID 12 at 1.25 IBIAS, L = 1 for gain and low flicker
 xmp_inn FP INN TAIL TAIL sg13_hv_pmos w=30u l=1u ng=1 as=11.4p ad=11.4p ps=60.8u pd=60.8u   ; matched to xmp_inp
+* End dummies of the drawn pair row, held off with every terminal on TAIL
+xmp_dpl TAIL TAIL TAIL TAIL sg13_hv_pmos w=7.5u l=1u ng=1 as=2.85p ad=2.85p ps=15.8u pd=15.8u
+xmp_dpr TAIL TAIL TAIL TAIL sg13_hv_pmos w=7.5u l=1u ng=1 as=2.85p ad=2.85p ps=15.8u pd=15.8u
 
 * OUTPUT BRANCH
 xmp_srcp SP IBIAS AVDD AVDD sg13_hv_pmos w=30u l=2u ng=1 as=11.4p ad=11.4p ps=60.8u pd=60.8u   ; 1.25 IBIAS, gm/ID 9, long for output resistance
@@ -31,4 +34,7 @@ xmn_fixp FP VBN VSS VSS sg13_hv_nmos w=9u l=2u ng=1 as=3.42p ad=3.42p ps=18.8u p
 xmn_fixn FN VBN VSS VSS sg13_hv_nmos w=9u l=2u ng=1 as=3.42p ad=3.42p ps=18.8u pd=18.8u   ; matched to xmn_fixp
 xmn_cmp FP CMFB VSS VSS sg13_hv_nmos w=9u l=2u ng=1 as=3.42p ad=3.42p ps=18.8u pd=18.8u   ; other half, moved by CMFB
 xmn_cmn FN CMFB VSS VSS sg13_hv_nmos w=9u l=2u ng=1 as=3.42p ad=3.42p ps=18.8u pd=18.8u   ; matched to xmn_cmp
+* End dummies of the drawn sink row, held off with every terminal on VSS
+xmn_dsl VSS VSS VSS VSS sg13_hv_nmos w=4.5u l=2u ng=1 as=1.71p ad=1.71p ps=9.76u pd=9.76u
+xmn_dsr VSS VSS VSS VSS sg13_hv_nmos w=4.5u l=2u ng=1 as=1.71p ad=1.71p ps=9.76u pd=9.76u
 .ends kt_ota1

@@ -226,14 +226,18 @@ def draw(layout):
     # about the tail's centre (x = 19.81), so the drops between rows run straight.
 
     # P1: IBIAS MIRROR, GATES ON IBIAS
-    mp_bn = L.place(p, 6, 2, 1, 0.0, y_p1)
-    mp_srcp = L.place(p, 30, 2, 3, 3.88, y_p1)
+    # The output sources are split in halves and interleaved about the tail, srcp srcn
+    # tail srcn srcp, so both share the tail's centre.
+    mp_bn = L.place(p, 6, 2, 1, -3.88, y_p1)
+    mp_srcp_a = L.place(p, 15, 2, 2, 0.0, y_p1)
+    mp_srcn_a = L.place(p, 15, 2, 2, 6.26, y_p1)
     mp_tail = L.place(p, 60, 2, 6, 12.52, y_p1)
-    mp_srcn = L.place(p, 30, 2, 3, 28.30, y_p1)
-    mp_ref = L.place(p, 24, 2, 3, 36.94, y_p1)
-    mp_bnc = L.place(p, 6, 2, 1, 45.58, y_p1)
-    mp_cmb = L.place(p, 6, 2, 1, 49.46, y_p1)
-    p1 = [mp_bn, mp_srcp, mp_tail, mp_srcn, mp_ref, mp_bnc, mp_cmb]
+    mp_srcn_b = L.place(p, 15, 2, 2, 28.30, y_p1)
+    mp_srcp_b = L.place(p, 15, 2, 2, 34.56, y_p1)
+    mp_ref = L.place(p, 24, 2, 3, 40.82, y_p1)
+    mp_bnc = L.place(p, 6, 2, 1, 49.46, y_p1)
+    mp_cmb = L.place(p, 6, 2, 1, 53.34, y_p1)
+    p1 = [mp_bn, mp_srcp_a, mp_srcn_a, mp_tail, mp_srcn_b, mp_srcp_b, mp_ref, mp_bnc, mp_cmb]
 
     # P2: PMOS CASCODES, GATES ON VBPC
     mp_casp = L.place(p, 14, 1, 2, 6.0, y_p2)
@@ -242,12 +246,16 @@ def draw(layout):
     mp_casn = L.place(p, 14, 1, 2, 30.56, y_p2)
     p2 = [mp_casp, mp_bpx, mp_bpc, mp_casn]
 
-    # P3: INPUT PAIR, COMMON CENTROID A B B A (A = xmp_inp)
+    # P3: INPUT PAIR, COMMON CENTROID A B B A (A = xmp_inp), END DUMMIES ON TAIL
+    probe = Device(L.pcell(p, 7.5, 1, 1), 0.0, 0.0)
+    mp_dummy_l = L.place(p, 7.5, 1, 1, 10.69 - probe.x1, y_p3)
     mp_inp_a = L.place(p, 15, 1, 2, 11.89, y_p3)
     mp_inn_a = L.place(p, 15, 1, 2, 16.15, y_p3)
     mp_inn_b = L.place(p, 15, 1, 2, 20.41, y_p3)
     mp_inp_b = L.place(p, 15, 1, 2, 24.67, y_p3)
+    mp_dummy_r = L.place(p, 7.5, 1, 1, 28.93 - probe.x0, y_p3)
     p3 = [mp_inp_a, mp_inn_a, mp_inn_b, mp_inp_b]
+    p3_dummies = [mp_dummy_l, mp_dummy_r]
 
     # N2: NMOS CASCODES, GATES ON VBNC
     mn_casp = L.place(n, 7, 1, 2, 6.0, y_n2)
@@ -256,27 +264,28 @@ def draw(layout):
     mn_bnc = L.place(n, 1.4, 1, 1, 46.5, y_n2)
     n2 = [mn_casp, mn_casn, mn_bnx, mn_bnc]
 
-    # N1: FOLDING SINKS, COMMON CENTROID fixp fixn cmp cmn cmn cmp fixn fixp
+    # N1: FOLDING SINKS, COMMON CENTROID fixp fixn cmp cmn cmn cmp fixn fixp, END DUMMIES ON VSS
     order = ["fixp", "fixn", "cmp", "cmn", "cmn", "cmp", "fixn", "fixp"]
     sinks = [L.place(n, 4.5, 2, 1, 4.89 + 3.88 * k, y_n1) for k in range(len(order))]
+    n1_dummies = [L.place(n, 4.5, 2, 1, 4.89 + 3.88 * k, y_n1) for k in (-1, len(order))]
     fix = [d for d, o in zip(sinks, order) if o.startswith("fix")]
     cm = [d for d, o in zip(sinks, order) if o.startswith("cm")]
     fp = [d for d, o in zip(sinks, order) if o.endswith("p")]
     fn = [d for d, o in zip(sinks, order) if o.endswith("n")]
-    mn_bn = L.place(n, 1.8, 2, 1, 35.93, y_n1)
-    mn_bpc = L.place(n, 1.8, 2, 1, 39.81, y_n1)
+    mn_bn = L.place(n, 1.8, 2, 1, 39.81, y_n1)
+    mn_bpc = L.place(n, 1.8, 2, 1, 43.69, y_n1)
     mn_cmb = L.place(n, 1.8, 2, 1, 49.46, y_n1)
-    n1 = sinks + [mn_bn, mn_bpc, mn_cmb]
+    n1 = n1_dummies + sinks + [mn_bn, mn_bpc, mn_cmb]
 
     # WELLS AND THICK OXIDE
     left = min(d.x0 for d in p1 + n1) - 0.62
     right = max(d.x1 for d in p1 + n1) + 0.62
-    for row in (p1, p2, p3, n2, n1):
+    for row in (p1, p2, p3 + p3_dummies, n2, n1):
         L.box(THICKOX, min(d.x0 for d in row) - 0.62, min(d.y0 for d in row) - 0.62,
               max(d.x1 for d in row) + 0.62, max(d.y1 for d in row) + 0.62)
     L.box(NWELL, left, y_p2 - 0.62, right, max(d.y1 for d in p1) + 0.62)
     tail_tap = (y_p3 + 8.9, y_p3 + 9.4)
-    p3_left, p3_right = mp_inp_a.x0 - 0.4, mp_inp_b.x1 + 0.4
+    p3_left, p3_right = mp_dummy_l.x0 - 0.4, mp_dummy_r.x1 + 0.4
     L.box(NWELL, p3_left - 0.62, y_p3 - 0.62, p3_right + 0.62, tail_tap[1] + 0.62)
 
     # TAPS AND RAILS
@@ -302,13 +311,14 @@ def draw(layout):
         L.strip_to(x, mp_ref.y1, y_ibias)
     L.label(METAL1, "IBIAS", mp_ref.x0 + 1.2, y_ibias)
     y_d1 = y_p1 + 1.0
-    x_vbn, x_sp, x_tail, x_sn, x_vbnc, x_vcmb = 1.9, 8.2, 22.6, 31.42, 47.4, 51.3
+    y_sp1, y_sn1 = y_d1 + 0.6, y_d1 + 1.2
+    x_vbn, x_sp, x_tail, x_sn, x_vbnc, x_vcmb = -1.98, 8.2, 22.6, 31.42, 47.4, 51.3
     L.track(mp_bn.drains, y_d1, [x_vbn])
-    L.track(mp_srcp.drains, y_d1, [x_sp])
+    L.track(mp_srcp_a.drains + mp_srcp_b.drains, y_sp1, [x_sp])
     L.track(mp_tail.drains, y_d1, [x_tail])
-    L.track(mp_srcn.drains, y_d1, [x_sn])
+    L.track(mp_srcn_a.drains + mp_srcn_b.drains, y_sn1, [x_sn])
     L.track(mp_bnc.drains, y_d1, [x_vbnc])
-    L.track(mp_cmb.drains, y_d1, [x_vcmb])
+    L.track(mp_cmb.drains, y_sp1, [x_vcmb])
 
     # P2 WIRING
     y_vbpc = L.gate_strap(p2, -1, metal_to=43.2)
@@ -321,10 +331,10 @@ def draw(layout):
     L.track(mp_casn.sources, y_s2, [x_sn])
     L.track(mp_casp.drains, y_d2, [x_outp])
     L.track(mp_casn.drains, y_d2, [x_outn])
-    for x in (x_sp, x_sn):
-        L.via2(x, y_d1)
+    for x, y in ((x_sp, y_sp1), (x_sn, y_sn1)):
+        L.via2(x, y)
         L.via2(x, y_s2)
-        L.vwire(METAL3, x, y_s2, y_d1)
+        L.vwire(METAL3, x, y_s2, y)
 
     # P3 WIRING
     y_inp = L.gate_strap([mp_inp_a, mp_inp_b], +1, metal_from=mp_inp_a.x0, metal_to=mp_inp_b.x1)
@@ -333,7 +343,13 @@ def draw(layout):
     L.label(METAL1, "INN", mp_inp_a.x0 + 0.5, y_inn)
     y_tail3, y_fn3, y_fp3 = y_p3 + 6.5, y_p3 + 3.5, y_p3 + 0.8
     x_fp3, x_fn3 = 19.81, 25.5
-    L.track([x for d in p3 for x in d.sources], y_tail3, [x_tail])
+    tail_strips = [x for d in p3 for x in d.sources] + [x for d in p3_dummies for x in d.strips]
+    L.track(tail_strips, y_tail3, [x_tail])
+
+    # The end dummies have gate, source and drain on TAIL, so they stay off.
+    for d in p3_dummies:
+        y_gate = L.gate_strap([d], +1)
+        L.strip_to(d.sources[0], d.y1, y_gate)
     L.track(mp_inp_a.drains + mp_inp_b.drains, y_fn3, [x_fn3])
     L.track(mp_inn_a.drains + mp_inn_b.drains, y_fp3, [x_fp3])
     y_tap3 = sum(tail_tap) / 2
@@ -373,6 +389,10 @@ def draw(layout):
     y_cmb = L.gate_strap([mn_cmb], +1)
     y_cmfb = L.gate_strap(cm, -1, metal_from=sinks[0].x0, metal_to=sinks[-1].x1)
     L.label(METAL1, "CMFB", sinks[0].x0 + 0.5, y_cmfb)
+    for d in n1_dummies:
+        L.gate_strap([d], -1)
+        for x in d.strips:
+            L.strip_to(x, d.y0, rail_bottom)
     for d in (mn_bn, mn_bpc, mn_cmb):
         L.strip_to(d.sources[0], d.y0, rail_bottom)
     L.strip_to(mn_bn.drains[0], mn_bn.y1, y_vbn)
@@ -394,9 +414,9 @@ def draw(layout):
     L.via2(x_vbn, y_d1)
     L.drop(x_vbn, y_vbn)
     L.vwire(METAL3, x_vbn, y_vbn, y_d1)
-    L.via2(x_vcmb, y_d1)
+    L.via2(x_vcmb, y_sp1)
     L.drop(x_vcmb, y_cmb, step=-0.6)
-    L.vwire(METAL3, x_vcmb, y_cmb, y_d1)
+    L.vwire(METAL3, x_vcmb, y_cmb, y_sp1)
     L.label(METAL3, "VCMB", x_vcmb, (y_cmb + y_d1) / 2)
     x_vbpc = 42.9
     y_bpc = (mn_bpc.y0 + mn_bpc.y1) / 2
@@ -404,6 +424,20 @@ def draw(layout):
     L.via2(x_vbpc, y_bpc)
     L.drop(x_vbpc, y_vbpc, step=-0.6)
     L.vwire(METAL3, x_vbpc, y_bpc, y_vbpc)
+
+    # SUBSTRATE RING
+    # A tap ring around the whole cell, joined to the VSS rail along the bottom
+    (x0, y0), (x1, y1) = L.top.bounding_box()
+    x0, y0, x1, y1 = x0 - 1.2, y0 - 1.2, x1 + 1.2, y1 + 1.2
+    for a, b, c, d in ((x0, y0, x1, y0 + 0.5), (x0, y1 - 0.5, x1, y1)):
+        L.ptap(a, c, b, d)
+    for x in (x0, x1 - 0.5):
+        L.box(ACTIV, x, y0, x + 0.5, y1)
+        L.box(PSD, x - 0.1, y0 - 0.1, x + 0.6, y1 + 0.1)
+        L.box(METAL1, x - 0.05, y0 - 0.05, x + 0.55, y1 + 0.05)
+        for k in range(1, int((y1 - y0 - 1.0) / 0.72)):
+            L.box(CONT, x + 0.17, y0 + 0.5 + 0.72 * k, x + 0.33, y0 + 0.66 + 0.72 * k)
+    L.box(METAL1, x0 - 0.05, y0 - 0.05, x1 + 0.05, y_vss)
 
 
 # SWITCHED-CAPACITOR NETWORK
