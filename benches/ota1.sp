@@ -5,6 +5,9 @@ kt_ota1 loop gain in its integration network
 * SUPPLIES AND REFERENCES
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
+* VREFQ for the supply monitor of kt_bias, the ladder's reference level through its source resistance
+vq vrefq_src 0 1.09
+rq vrefq_src vrefq 1k
 
 * BIAS LOADS
 * kt_ota2's reference diode on IBO2, a comparator's two diodes on each IBCk
@@ -33,9 +36,9 @@ xs4 plate p2db short avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u p
 * voltage injection and iinj a shunt current injection, one of them active in each copy, and
 * the two copies together give the loop gain with the gate load on the OTA side. Each copy
 * has its own kt_bias, so both sit at the same operating point.
-.subckt int1_loop avdd dvdd params: vi=0 ii=0
+.subckt int1_loop avdd dvdd vrefq params: vi=0 ii=0
 xbias avdd dvdd 0 dvdd vbe1 vbe8 vcm ibo1 ibo2 ibc1 ibc2 ibc3 ibc4 ibc5 ibc6 ibc7 enh bias_ok
-+ dvok kt_bias
++ dvok vrefq kt_bias
 vib ibias ibo1 0
 xl2 avdd ibo2 ota2_ref
 xlc1 avdd ibc1 comp_ref
@@ -73,20 +76,24 @@ xnn outn mid vcm 0 avdd avdd 0 avdd next_half
 rmid mid vcm 100g
 .ends int1_loop
 
-xvolt avdd dvdd int1_loop vi=0.5 ii=0
-xcurr avdd dvdd int1_loop vi=0 ii=0.5
+xvolt avdd dvdd vrefq int1_loop vi=0.5 ii=0
+xcurr avdd dvdd vrefq int1_loop vi=0 ii=0.5
 
 .control
 * BIAS AT THE OPERATING POINT
 op
 let ibias_ua = i(v.xvolt.vib) * 1e6
 let vcm_v = v(xvolt.vcm)
+let bias_ok_v = v(xvolt.bias_ok)
 echo "ibias_ua = $&ibias_ua"
 echo "vcm_v = $&vcm_v"
+echo "bias_ok_v = $&bias_ok_v"
 set started = 0
 if ibias_ua > 2
   if vcm_v > 0.8
-    set started = 1
+    if bias_ok_v > 0.6
+      set started = 1
+    end
   end
 end
 

@@ -246,15 +246,18 @@ def draw(layout):
     mp_casn = L.place(p, 14, 1, 2, 30.56, y_p2)
     p2 = [mp_casp, mp_bpx, mp_bpc, mp_casn]
 
-    # P3: INPUT PAIR, COMMON CENTROID A B B A (A = xmp_inp), END DUMMIES ON TAIL
+    # P3: INPUT PAIR IN QUARTERS A B B A B A A B (A = xmp_inp), END DUMMIES ON TAIL
+    # Both centroids sit on the tail's centre, and each device has one quarter at each
+    # distance from the well's side edges, so a well-proximity shift is common to both.
     probe = Device(L.pcell(p, 7.5, 1, 1), 0.0, 0.0)
-    mp_dummy_l = L.place(p, 7.5, 1, 1, 10.69 - probe.x1, y_p3)
-    mp_inp_a = L.place(p, 15, 1, 2, 11.89, y_p3)
-    mp_inn_a = L.place(p, 15, 1, 2, 16.15, y_p3)
-    mp_inn_b = L.place(p, 15, 1, 2, 20.41, y_p3)
-    mp_inp_b = L.place(p, 15, 1, 2, 24.67, y_p3)
-    mp_dummy_r = L.place(p, 7.5, 1, 1, 28.93 - probe.x0, y_p3)
-    p3 = [mp_inp_a, mp_inn_a, mp_inn_b, mp_inp_b]
+    width = probe.x1 - probe.x0
+    pitch = width + 1.2
+    start = 19.81 - 4.5 * pitch - width / 2 - probe.x0
+    row = [L.place(p, 7.5, 1, 1, start + pitch * k, y_p3) for k in range(10)]
+    mp_dummy_l, quarters, mp_dummy_r = row[0], row[1:9], row[9]
+    mp_inp = [d for d, o in zip(quarters, "ABBABAAB") if o == "A"]
+    mp_inn = [d for d, o in zip(quarters, "ABBABAAB") if o == "B"]
+    p3 = quarters
     p3_dummies = [mp_dummy_l, mp_dummy_r]
 
     # N2: NMOS CASCODES, GATES ON VBNC
@@ -337,10 +340,10 @@ def draw(layout):
         L.vwire(METAL3, x, y_s2, y)
 
     # P3 WIRING
-    y_inp = L.gate_strap([mp_inp_a, mp_inp_b], +1, metal_from=mp_inp_a.x0, metal_to=mp_inp_b.x1)
-    y_inn = L.gate_strap([mp_inn_a, mp_inn_b], -1, metal_from=mp_inp_a.x0, metal_to=mp_inp_b.x1)
-    L.label(METAL1, "INP", mp_inp_a.x0 + 0.5, y_inp)
-    L.label(METAL1, "INN", mp_inp_a.x0 + 0.5, y_inn)
+    y_inp = L.gate_strap(mp_inp, +1, metal_from=quarters[0].x0, metal_to=quarters[-1].x1)
+    y_inn = L.gate_strap(mp_inn, -1, metal_from=quarters[0].x0, metal_to=quarters[-1].x1)
+    L.label(METAL1, "INP", quarters[0].x0 + 0.5, y_inp)
+    L.label(METAL1, "INN", quarters[0].x0 + 0.5, y_inn)
     y_tail3, y_fn3, y_fp3 = y_p3 + 6.5, y_p3 + 3.5, y_p3 + 0.8
     x_fp3, x_fn3 = 19.81, 25.5
     tail_strips = [x for d in p3 for x in d.sources] + [x for d in p3_dummies for x in d.strips]
@@ -350,8 +353,8 @@ def draw(layout):
     for d in p3_dummies:
         y_gate = L.gate_strap([d], +1)
         L.strip_to(d.sources[0], d.y1, y_gate)
-    L.track(mp_inp_a.drains + mp_inp_b.drains, y_fn3, [x_fn3])
-    L.track(mp_inn_a.drains + mp_inn_b.drains, y_fp3, [x_fp3])
+    L.track([x for d in mp_inp for x in d.drains], y_fn3, [x_fn3])
+    L.track([x for d in mp_inn for x in d.drains], y_fp3, [x_fp3])
     y_tap3 = sum(tail_tap) / 2
     L.via2(x_tail, y_d1)
     L.drop(x_tail, y_tap3, step=-0.6)
@@ -442,95 +445,138 @@ def draw(layout):
 
 # SWITCHED-CAPACITOR NETWORK
 UNIT = 9.07       # cap unit side
-PITCH = 10.65     # unit pitch, three switch slots, leaves 0.38 um between metal 5 plates
 CENTRE = UNIT / 2
-SLOT = 3.55       # switch pitch
-GATE = 1.2        # gate column beyond the drain strip
-GAP = 2.94        # free column beyond a switch's origin, midway to the next
+PLATE = 0.6       # metal 5 bottom plate beyond the MIM
+LANE = 5.0        # free lane between the bottom plates of neighbouring columns
+PX = UNIT + 2 * PLATE + LANE   # column pitch
+PY = UNIT + 2 * PLATE + 1.6   # row pitch, a VSS strip 0.6 um from the plates on each side
+LINE = 0.6        # metal 4 line pitch in a lane
+TAB = 0.6         # metal 5 tab from a bottom plate to its line
+ACTIVE = 1.13     # switch active width, strips at 0.15 and 0.98
+SLOT = 4.4        # switch pitch
+GATE = 1.2        # gate column beyond a drain or source strip
 TRACK = 0.6       # channel track pitch
 TOP_WIDTH = 2.2   # top metal 2 wires and top metal 1 islands
+
+Y_CLOCK = 0.6
+Y_RAIL_N = 13.4
+Y_NMOS = 15.4
+Y_PMOS = 19.4
+Y_RAIL_P = 25.0
+Y_CHANNEL = 26.8
 
 # Core of one half, top row first. A is alpha Cu (14), U is Cu (2), I is Cint1 (8). The
 # rows of A and U share the right plate and the rows of I the summing node.
 CORE = ["AAAA", "IIII", "AUAA", "AAUA", "IIII", "AAAA"]
 
-# Tracks of the two halves are drawn to the same length, so that both load alike.
-PAIRS = [("sump", "sumn"), ("OTAP", "OTAN"), ("ra", "rb"), ("OUTP", "OUTN"), ("OTAOP", "OTAON"),
-         ("laa", "lab"), ("lua", "lub"), ("crpa", "crna"), ("crpb", "crnb")]
+# Metal 4 lines in the two lanes that serve the core, left to right. The other three lanes
+# hold one VSS line each.
+LANES = {1: ["VSS", "I", "VSS", "A", "VSS", "U", "VSS"],
+         3: ["VSS", "U", "VSS", "A", "VSS", "I", "VSS"]}
+
+# SWITCH PLACEMENT
+# NMOS first, then the PMOS of the same gate. Half B, the right CMFB side and the right
+# side of the chopper use the same positions mirrored.
+HALF = {"A": [("xmp3", "xmp4"), ("xrsa1", "xrsa2"), ("xsra3", "xsra4"), ("xsra1", "xsra2"),
+              ("xsaa1",), ("xsaa2",), ("xsua1",), ("xsua2",)],
+        "B": [("xmp5", "xmp6"), ("xrsb1", "xrsb2"), ("xsrb3", "xsrb4"), ("xsrb1", "xsrb2"),
+              ("xsab2",), ("xsab1",), ("xsub2",), ("xsub1",)]}
+CMFB_SIDE = {"A": [("xm1", "xm2"), ("xm3", "xm4"), ("xm5", "xm6"), ("xm7", "xm8")],
+             "B": [("xm9", "xm10"), ("xm11", "xm12"), ("xm13", "xm14"), ("xm15", "xm16")]}
+# The chopper, from the centre outward. Each summing node and each OTA output has its two
+# switches at equal distances from the centre: sump sumn sumn sump at the inputs and OTAOP
+# OTAON OTAON OTAOP at the outputs.
+CHOPPER_CENTRE = ("xmp1", "xmp2")
+CHOPPER = {"A": [("xcxn",), ("xcip",), ("xcxon1", "xcxon2"), ("xcop1", "xcop2")],
+           "B": [("xcin",), ("xcxp",), ("xcon1", "xcon2"), ("xcxop1", "xcxop2")]}
+
+NETS = {"A": {"A": "laa", "U": "lua", "I": "OUTP", "R": "ra", "S": "sumn", "VSS": "VSS",
+              "ct": "CMFB", "cb": "OUTP", "rt": "crpb", "rb": "crpa"},
+        "B": {"A": "lab", "U": "lub", "I": "OUTN", "R": "rb", "S": "sump", "VSS": "VSS",
+              "ct": "CMFB", "cb": "OUTN", "rt": "crnb", "rb": "crna"}}
 
 
 def switches(netlist):
-    """(name, model, drain, gate, source, w) of every MOS in the schematic."""
-    devices = []
+    """name: (model, drain, gate, source, w) of every MOS in the schematic."""
+    devices = {}
     for line in Path(netlist).read_text().splitlines():
         fields = line.split(";")[0].split()
         if len(fields) > 5 and fields[5] in ("sg13_hv_nmos", "sg13_hv_pmos"):
             w = next(float(f[2:-1]) for f in fields if f.startswith("w="))
-            devices.append((fields[0], fields[5], fields[1], fields[2], fields[3], w))
+            devices[fields[0]] = (fields[5], fields[1], fields[2], fields[3], w)
     return devices
 
 
-class Grid:
-    """Free columns between switches, where metal 3 and metal 4 may land on a track."""
+class Frame:
+    """A half's own coordinates, x from its origin, mirrored for the right half."""
 
-    def __init__(self, x0):
-        self.x0 = x0 + GAP
-        self.used = set()
+    def __init__(self, layout, origin, mirror):
+        self.layout, self.origin, self.mirror = layout, origin, mirror
 
-    def take(self, near, low=None, high=None):
-        k = round((near - self.x0) / SLOT)
-        for step in sorted(range(-6, 7), key=abs):
-            x = self.x0 + (k + step) * SLOT
-            if (low is None or x >= low) and (high is None or x <= high) and k + step not in self.used:
-                self.used.add(k + step)
-                return x
-        sys.exit(f"layout_int1: no free column near {near}")
+    def x(self, x):
+        return self.origin - x if self.mirror else self.origin + x
+
+    def local(self, x):
+        return self.origin - x if self.mirror else x - self.origin
+
+    def box(self, layer, x0, y0, x1, y1):
+        a, b = self.x(x0), self.x(x1)
+        self.layout.box(layer, min(a, b), y0, max(a, b), y1)
+
+    def cap(self, side, x, y):
+        self.layout.cap(side, min(self.x(x), self.x(x + side)), y)
+
+    via = Layout.via
+    via4 = Layout.via4
+    vwire = Layout.vwire
 
 
 class Channel:
-    """One metal 2 track a net, with the points that each track must reach. VSS may be
-    listed more than once, as a shield, and lands on its top track."""
+    """Metal 2 tracks, bottom first. An entry is a net, VSS for a shield, or two nets that
+    share a track, the first under half A and the second under half B. Nets landed as VSS
+    reach the top shield."""
 
-    def __init__(self, layout, nets, y0):
+    def __init__(self, layout, entries, y0):
         self.L = layout
-        self.y = {net: y0 + TRACK * k for k, net in enumerate(nets)}
-        self.shields = [y0 + TRACK * k for k, net in enumerate(nets) if net == "VSS"]
-        self.reach = {net: [] for net in nets}
-        self.landings = {}
+        self.y = {}
+        self.shields = []
+        for k, entry in enumerate(entries):
+            y = y0 + TRACK * k
+            for net in entry if isinstance(entry, tuple) else (entry,):
+                self.y[net] = y
+            if entry == "VSS":
+                self.shields.append(y)
+        self.reach = {net: [] for net in self.y}
+
+    def track(self, net, low=False):
+        """A net's track; VSS lands on the top shield, or on the bottom one from below."""
+        return self.shields[0] if net == "VSS" and low else self.y[net]
 
     def land(self, net, x, y, layer):
         """Metal 3 from (x, y) to the track, or metal 4 with a via3 at the track."""
-        yt = self.y[net]
+        yt = self.track(net, low=layer == METAL3 and net == "VSS" and y < self.shields[0])
         if layer == METAL4:
             self.L.vwire(METAL4, x, y, yt)
             self.L.via3(x, yt)
             self.L.box(METAL3, x - PAD / 2, yt - 0.3, x + PAD / 2, yt + 0.3)   # M3.d area
-            self.landings[round(x, 3)] = min(yt, self.landings.get(round(x, 3), yt))
         else:
             self.L.vwire(METAL3, x, y, yt)
         self.L.via2(x, yt)
         self.reach[net].append(x)
 
-    def draw(self, x_pin, ports):
-        x_end = max(x for xs in self.reach.values() for x in xs)
+    def draw(self, x0, x1, ports):
         for yt in self.shields:
-            self.L.hwire(METAL2, x_pin, x_end, yt)   # VSS shield
-            self.L.via2(self.reach["VSS"][0], yt)
-        span = {}
-        for net in self.y:
-            start = x_pin if net in ports else min(self.reach[net])
-            span[net] = (start, max(self.reach[net] + [x_pin + 1.0]))
-        for pair in (pair for pair in PAIRS if pair[0] in span):
-            both = (min(span[net][0] for net in pair), max(span[net][1] for net in pair))
-            span.update({net: both for net in pair})
+            self.L.hwire(METAL2, x0, x1, yt)
         for net, yt in self.y.items():
             if net == "VSS":
                 continue
-            self.L.hwire(METAL2, *span[net], yt)
+            xs = self.reach[net] or [x0]
+            start = min(xs)
+            self.L.hwire(METAL2, start, max(xs + [start + 1.0]), yt)
             if net in ports:
-                self.L.label(METAL2, net, x_pin + 0.2, yt)
+                self.L.label(METAL2, net, start + 0.2, yt)
         if self.shields:
-            self.L.label(METAL2, "VSS", x_pin + 0.2, self.shields[0])
+            self.L.label(METAL2, "VSS", x0 + 0.2, self.shields[0])
 
 
 def top_drop(L, x, y):
@@ -571,177 +617,248 @@ def dummy(L, x, y, side):
     top_via(L, ix, iy)
 
 
-def array(L, grid, channel, x0, y0, nets, mirror):
-    """One half: the 6 by 4 core in a ring of dummies, left column at x0, bottom row at y0.
-    nets maps A, U and I to the left plates and R, S to the right plate and summing node.
-    mirror puts the right plate's joiner on the right."""
+def array(F, channel, y0, nets):
+    """One half in F: the 6 by 4 core in a ring of dummies, left column at x = 0, bottom row
+    at y0. Returns the x of every line and drop that lands on the channel."""
     half = TOP_WIDTH / 2
-    xs = [x0 + PITCH * c for c in range(6)]
-    ys = [y0 + PITCH * r for r in range(8)]
+    xs = [PX * c for c in range(6)]
+    ys = [y0 + PY * r for r in range(8)]
+    rows = CORE[::-1]
 
-    # DUMMY RING
+    # LANE LINES
+    lines = {}
+    for lane in range(5):
+        kinds = LANES.get(lane, ["VSS"])
+        centre = xs[lane] + UNIT + PLATE + LANE / 2
+        for k, kind in enumerate(kinds):
+            lines.setdefault((lane, kind), []).append(centre + LINE * (k - (len(kinds) - 1) / 2))
+    tops = {}
+
+    # Tabs from the left and the right of a lane sit 1 um apart, so they never meet.
+    def tab(column, lane, kind, y):
+        right = lane == column
+        edge = xs[column] + UNIT + PLATE if right else xs[column] - PLATE
+        x = min(lines[(lane, kind)], key=lambda v: abs(v - edge))
+        y += -2.8 if right else -1.8
+        if right:
+            F.box(METAL5, edge - 0.1, y - TAB / 2, x + PAD / 2, y + TAB / 2)
+        else:
+            F.box(METAL5, x - PAD / 2, y - TAB / 2, edge + 0.1, y + TAB / 2)
+        F.via4(x, y)
+        tops[x] = max(tops.get(x, y), y)
+
+    # DUMMY RING, BOTH PLATES ON VSS
     for c in range(6):
-        dummy(L, xs[c], ys[0], "b")
-        dummy(L, xs[c], ys[7], "t")
+        for r, side in ((0, "b"), (7, "t")):
+            dummy(F, xs[c], ys[r], side)
+            tab(c, 0 if c == 0 else c - 1, "VSS", ys[r] + CENTRE)
     for r in range(1, 7):
-        dummy(L, xs[0], ys[r], "l")
-        dummy(L, xs[5], ys[r], "r")
+        for c, side in ((0, "l"), (5, "r")):
+            dummy(F, xs[c], ys[r], side)
+            tab(c, 0 if c == 0 else c - 1, "VSS", ys[r] + CENTRE)
 
-    # CORE UNITS, LEFT PLATES ON METAL 4 COLUMNS
-    y_drop = y0 - 6.5
-    x_outer = xs[0] - 7.0
-    x_inner = xs[5] + UNIT + 7.0
-    if mirror:
-        x_outer, x_inner = x_inner, x_outer
-    rows = CORE[::-1] if not mirror else [row[::-1] for row in CORE[::-1]]
+    # VSS STRIPS BETWEEN THE ROWS
+    # A metal 5 strip between every two rows catches the fringe from each unit to the next
+    # row, so every unit's parasitic is its own and not its neighbours'.
+    vss_lines = [x for (lane, kind), xl in lines.items() if kind == "VSS" for x in xl]
+    for r in range(7):
+        y = ys[r] + UNIT + PLATE + 0.8
+        F.box(METAL5, xs[0] - PLATE, y - 0.2, xs[5] + UNIT + PLATE, y + 0.2)
+        for x in vss_lines:
+            F.via4(x, y)
+            tops[x] = max(tops.get(x, y), y)
+
+    # The top metal 2 rows cross the lanes over a VSS patch, so they see no bottom-plate line.
+    for r in range(1, 7):
+        y = ys[r] + CENTRE + 2.5
+        for lane in range(5):
+            x0 = xs[lane] + UNIT + 2 * PLATE
+            F.box(METAL5, x0, y - 1.3, x0 + LANE - 2 * PLATE, y + 1.3)
+            for x in (v for v in vss_lines if x0 < v < x0 + LANE - 2 * PLATE):
+                F.via4(x, y)
+
+    # CORE UNITS
     for cc in range(4):
-        x = xs[cc + 1]
-        kinds = sorted({row[cc] for row in rows}, key="AIU".index)
-        lines = {k: grid.take(x + 1.5 + 3.0 * n, x - 0.3, x + UNIT + 0.3) for n, k in enumerate(kinds)}
-        for k, xl in lines.items():
-            top = max(ys[rr + 1] for rr in range(6) if rows[rr][cc] == k) + CENTRE
-            channel.land(nets[k], xl, top, METAL4)
+        c = cc + 1
+        lane = 1 if c in (1, 2) else 3
         for rr in range(6):
-            k = rows[rr][cc]
-            L.via4(lines[k], ys[rr + 1] + CENTRE)
-            top_via(L, x + CENTRE, ys[rr + 1] + CENTRE + 2.5)
-            L.cap(UNIT, x, ys[rr + 1])
+            tab(c, lane, rows[rr][cc], ys[rr + 1] + CENTRE)
+            top_via(F, xs[c] + CENTRE, ys[rr + 1] + CENTRE + 2.5)
+            F.cap(UNIT, xs[c], ys[rr + 1])
+
+    # LINES DOWN TO THE CHANNEL
+    # Every VSS line runs the full height, so it also shields the lines beside it.
+    landed = []
+    y_full = ys[7] + CENTRE - 1.8
+    for (lane, kind), xl in lines.items():
+        for x in xl:
+            top = max(tops.get(x, y_full), y_full) if kind == "VSS" else tops[x]
+            channel.land(nets[kind], F.x(x), top, METAL4)
+            landed.append(F.x(x))
 
     # RIGHT PLATE AND SUMMING NODE ON TOP METAL 2
     # Each joiner runs down past the ring to a stack onto metal 4 below the array.
-    for net, xj in (("R", x_outer), ("S", x_inner)):
+    y_drop = y0 - 6.5
+    for net, xj in (("R", xs[0] - 7.0), ("S", xs[5] + UNIT + 7.0)):
         y_rows = [ys[rr + 1] + CENTRE + 2.5 for rr in range(6) if (rows[rr][0] == "I") == (net == "S")]
         ends = (xs[1] + CENTRE, xs[4] + CENTRE)
         for y in y_rows:
-            L.box(TOPMETAL2, min(xj, ends[0]) - half, y - half, max(xj, ends[1]) + half, y + half)
-        xd = grid.take(xj, xj - 1.8, xj + 1.8)
-        L.box(TOPMETAL2, xj - half, y_drop - half, xj + half, max(y_rows) + half)
-        top_drop(L, xd, y_drop)
-        channel.land(nets[net], xd, y_drop, METAL4)
-    return xs[5] + UNIT + 8.1
+            F.box(TOPMETAL2, min(xj, ends[0]) - half, y - half, max(xj, ends[1]) + half, y + half)
+        F.box(TOPMETAL2, xj - half, y_drop - half, xj + half, max(y_rows) + half)
+        top_drop(F, xj, y_drop)
+        channel.land(nets[net], F.x(xj), y_drop, METAL4)
+        landed.append(F.x(xj))
+    return landed
 
 
-def cmfb_cap(L, grid, channel, x, y, side, top, bottom):
+def cmfb_cap(F, channel, x, y, side, top, bottom):
     """A lone cap: its top plate through an island on its right, its bottom plate below it."""
-    L.cap(side, x, y)
+    F.cap(side, x, y)
     half = TOP_WIDTH / 2
-    cy = y + side / 2
-    ix = grid.take(x + side + 1.6 + half, x + side + 1.6 + half)
-    top_via(L, x + side / 2, cy)
-    L.box(TOPMETAL2, x + side / 2 - half, cy - half, ix + half, cy + half)
-    top_drop(L, ix, cy)
-    channel.land(top, ix, cy, METAL4)
-    xb = grid.take(x + side / 2, x, x + side - 0.4)
-    L.via4(xb, cy)
-    channel.land(bottom, xb, cy, METAL4)
-    return ix + half + 2.0
+    cx, cy = x + side / 2, y + side / 2
+    ix = x + side + 1.6 + half
+    top_via(F, cx, cy)
+    F.box(TOPMETAL2, cx - half, cy - half, ix + half, cy + half)
+    top_drop(F, ix, cy)
+    channel.land(top, F.x(ix), cy, METAL4)
+    F.via4(cx, cy)
+    channel.land(bottom, F.x(cx), cy, METAL4)
+    return [F.x(ix), F.x(cx)]
+
+
+def positions(F, count, start, step, reserved):
+    """count switch positions from start, stepping over every landing column."""
+    local = [F.local(r) for r in reserved]
+    found = []
+    x = start
+    while len(found) < count:
+        if all(not (x - 1.6 < r < x + ACTIVE + 1.6) for r in local):
+            found.append(x)
+        x += step
+    return found
+
+
+def slot(L, F, x, names, devices, channel, clocks):
+    """A switch at x in F: the NMOS in the lower row and its PMOS right above it. Both
+    straps sit below their devices. The NMOS gate falls on the right, the PMOS gate on the
+    left past the NMOS, and drain and source rise through both to the channel."""
+    for row, name in enumerate(names):
+        model, drain, gate, source, w = devices.pop(name)
+        assert model == ("sg13_hv_nmos", "sg13_hv_pmos")[row], name
+        d = L.place(("nmosHV", "pmosHV")[row], w, 0.45, 1, min(F.x(x), F.x(x + ACTIVE)), (Y_NMOS, Y_PMOS)[row])
+        x_gate = F.x(x + 0.98 + GATE if row == 0 else x + 0.15 - GATE)
+        y_gate = L.gate_strap([d], -1, metal_from=min(d.x0, x_gate - 0.15), metal_to=max(d.x1, x_gate + 0.15))
+        y_sd = d.y1 - 0.145
+        terminals = [(F.x(x + 0.15), y_sd, drain), (F.x(x + 0.98), y_sd, source), (x_gate, y_gate, gate)]
+        for k, (xt, yt, net) in enumerate(terminals):
+            assert k == 2 or min(abs(xt - s) for s in d.strips) < 1e-6, name
+            L.via1(xt, yt)
+            L.via2(xt, yt)
+            L.box(METAL2, xt - PAD / 2, yt - 0.3, xt + PAD / 2, yt + 0.3)   # M2.d area
+            if k == 2:
+                clocks.land(net, xt, yt, METAL3)
+            elif row == 0:
+                channel.land(net, xt, yt, METAL3)
+    return [channel.track(t[2], low=True) for t in terminals[:2]]
 
 
 def draw_sc1(L, netlist):
-    p, n = "pmosHV", "nmosHV"
-    y_clock = 0.6
-    y_rail = 13.4
-    y_dev = 15.4
-    x_pin = 0.5
-    x_n = 10.0
     devices = switches(netlist)
-    nmos = [d for d in devices if d[1] == "sg13_hv_nmos"]
-    pmos = [d for d in devices if d[1] == "sg13_hv_pmos"]
-    x_p = x_n + SLOT * (len(nmos) + 2)
     ports = ("AVDD VSS VBE1 VBE8 VCM OTAP OTAN OTAOP OTAON OUTP OUTN CMFB VCMB P1 P1B P2 P2B "
              "P1D P1DB P2D P2DB SA SB SC SD RSTH RSTHB PREH PREHB CS CSB CX CXB").split()
 
     # Clocks run below the switches and everything else above them, so no clock column
-    # runs beside an analog one. The summing nodes and the OTA inputs take the analog
-    # tracks nearest the switches, each between VSS shields, and CMFB sits between its own
-    # two caps' plates.
+    # runs beside an analog one. The lower tracks carry the nets that only switches reach,
+    # the upper ones the nets that also come down from the caps. VSS lies between every
+    # two nets.
     clock_tracks = ("P1D P1DB P2D P2DB CXB CX CSB CS PREHB PREH RSTHB RSTH SD SC SB SA "
                     "P2B P2 P1B P1").split()
-    tracks = ("VSS OTAP VSS OTAN VSS sumn VSS sump VSS ra VSS rb VSS VBE1 VSS VBE8 VSS VCM VCMB "
-              "VSS lua lub laa lab VSS OTAOP OTAON VSS OUTP VSS OUTN VSS crpa crpb CMFB crnb crna "
-              "VSS").split()
-    grid = Grid(x_n)
-    clocks = Channel(L, clock_tracks, y_clock)
-    channel = Channel(L, tracks, y_dev + 5.4)
+    nets = ["OTAP", "OTAN", "OTAOP", "OTAON", "VBE1", "VBE8", "VCM", "VCMB", ("crpa", "crna"), "CMFB",
+            ("crpb", "crnb"), "sump", "sumn", ("ra", "rb"), ("OUTP", "OUTN"), ("lua", "lub"), ("laa", "lab")]
+    tracks = ["VSS"]
+    for net in nets:
+        tracks += [net, "VSS"]
+    clocks = Channel(L, clock_tracks, Y_CLOCK)
+    channel = Channel(L, tracks, Y_CHANNEL)
+
+    # FRAMES
+    # Half A has its array from x = 0 in its own frame, its CMFB caps and their switches to
+    # the left, and half B is its mirror image about the chopper's centre.
+    origin = 50.0
+    centre = origin + 5 * PX + UNIT + 10.0
+    frames = {"A": Frame(L, origin, False), "B": Frame(L, 2 * centre - origin, True)}
+    y_array = channel.shields[-1] + 10.0
+
+    # CAPS
+    landed = []
+    for half, F in frames.items():
+        landed += array(F, channel, y_array, NETS[half])
+        landed += cmfb_cap(F, channel, -33.5, y_array, 5.72, NETS[half]["ct"], NETS[half]["cb"])
+        landed += cmfb_cap(F, channel, -22.5, y_array, 8.06, NETS[half]["rt"], NETS[half]["rb"])
 
     # SWITCHES
-    # Every switch sits in its own slot with its gate strap below it. Its drain and source
-    # rise on their own metal 3 columns to the channel, and its gate falls to the clocks.
-    placed = []
-    for k, (name, model, drain, gate, source, w) in enumerate(nmos + pmos):
-        x = x_n + SLOT * k if k < len(nmos) else x_p + SLOT * (k - len(nmos))
-        d = L.place(n if model == "sg13_hv_nmos" else p, w, 0.45, 1, x, y_dev)
-        placed.append(d)
-        x_gate = d.drains[0] + GATE
-        y_gate = L.gate_strap([d], -1, metal_to=x_gate + 0.15)
-        y_sd = d.y1 - 0.145
-        for x_term, y_term, net, lines in ((d.sources[0], y_sd, drain, channel),
-                                           (d.drains[0], y_sd, source, channel),
-                                           (x_gate, y_gate, gate, clocks)):
-            L.via1(x_term, y_term)
-            L.via2(x_term, y_term)
-            L.box(METAL2, x_term - PAD / 2, y_term - 0.3, x_term + PAD / 2, y_term + 0.3)   # M2.d area
-            lines.land(net, x_term, y_term, METAL3)
+    groups = []
+    F = frames["A"]
+    at_half = positions(F, len(HALF["A"]), 1.0, SLOT, landed)
+    at_cmfb = positions(F, len(CMFB_SIDE["A"]), -33.0, -SLOT, landed)
+    for half, F in frames.items():
+        groups.append((F, at_half, HALF[half]))
+        groups.append((F, at_cmfb, CMFB_SIDE[half]))
+    middle = {"A": Frame(L, centre, False), "B": Frame(L, centre, True)}
+    x_centre = -ACTIVE / 2
+    at_chopper = positions(middle["A"], len(CHOPPER["A"]), x_centre - SLOT, -SLOT, landed)
+    for half, F in middle.items():
+        groups.append((F, [x_centre] + at_chopper, [CHOPPER_CENTRE if half == "A" else None] + CHOPPER[half]))
+    columns = []
+    for F, xs, names in groups:
+        reach = []
+        for x, pair in zip(xs, names):
+            if pair:
+                reach.append(slot(L, F, x, pair, devices, channel, clocks))
+                columns += [F.x(x + 0.15 - GATE), F.x(x + 0.98 + GATE)]
+            else:
+                reach.append([])
+
+        # A grounded metal 3 column between neighbouring switches, up to the shield above
+        # their highest track, keeps their analog columns apart.
+        order = sorted(range(len(xs)), key=lambda k: xs[k])
+        for a, b in zip(order, order[1:]):
+            if abs(xs[b] - xs[a] - SLOT) > 1e-6 or not names[a] and not names[b]:
+                continue
+            x = F.x(xs[a] + ACTIVE / 2 + SLOT / 2)
+            top = min(y for y in channel.shields if y > max(reach[a] + reach[b]))
+            L.vwire(METAL3, x, Y_PMOS - 0.2, top)
+            for yt in channel.shields:
+                if yt <= top:
+                    L.via2(x, yt)
+    if devices:
+        sys.exit(f"layout_int1: no place for {' '.join(devices)}")
+    columns.sort()
+    if min(b - a for a, b in zip(columns, columns[1:])) < 0.6:
+        sys.exit(f"layout_int1: switch columns overlap near {[a for a, b in zip(columns, columns[1:]) if b - a < 0.6]}")
 
     # WELLS, TAPS AND RAILS
-    n_row = placed[:len(nmos)]
-    p_row = placed[len(nmos):]
-    for row in (n_row, p_row):
-        L.box(THICKOX, min(d.x0 for d in row) - 0.62, min(d.y0 for d in row) - 0.62,
-              max(d.x1 for d in row) + 0.62, max(d.y1 for d in row) + 0.62)
-    n_left, n_right = n_row[0].x0 - 0.9, n_row[-1].x1 + 0.9
-    p_left, p_right = p_row[0].x0 - 1.5, p_row[-1].x1 + 1.5
-    L.box(NWELL, p_left, y_rail - 0.9, p_right, max(d.y1 for d in p_row) + 0.62)
-    L.ptap(n_left + 0.4, n_right - 0.4, y_rail - 0.25, y_rail + 0.25)
-    L.ntap(p_left + 0.9, p_right - 0.9, y_rail - 0.25, y_rail + 0.25)
-    for a, b in ((n_left, n_right), (p_left + 0.6, p_right - 0.6)):
-        L.box(METAL1, a, y_rail - 0.4, b, y_rail + 0.4)
-        L.box(METAL2, a, y_rail - 0.4, b, y_rail + 0.4)
-        for k in range(int((b - a - 1.0) / 1.0)):
-            L.via1(a + 0.5 + k, y_rail)
-    L.label(METAL2, "VSS", n_left + 0.5, y_rail)
-    L.label(METAL2, "AVDD", p_left + 1.1, y_rail)
-    x_vss = grid.take(x_n - 0.5)
-    L.via2(x_vss, y_rail)
-    channel.land("VSS", x_vss, y_rail, METAL3)
+    left, right = columns[0] - 0.8, columns[-1] + 0.8
+    L.box(THICKOX, left, Y_NMOS - 0.62, right, Y_PMOS + 4.62)
+    L.box(NWELL, left, Y_PMOS - 1.0, right, Y_RAIL_P + 1.0)
+    L.ptap(left - 1.2, right + 1.2, Y_RAIL_N - 0.25, Y_RAIL_N + 0.25)
+    L.ntap(left + 0.7, right - 0.7, Y_RAIL_P - 0.25, Y_RAIL_P + 0.25)
+    for a, b, y in ((left - 1.4, right + 1.4, Y_RAIL_N), (left + 0.6, right - 0.6, Y_RAIL_P)):
+        L.box(METAL1, a, y - 0.4, b, y + 0.4)
+        L.box(METAL2, a, y - 0.4, b, y + 0.4)
+        for k in range(int(b - a - 1.0)):
+            L.via1(a + 0.5 + k, y)
+    L.label(METAL2, "VSS", left - 0.6, Y_RAIL_N)
+    L.label(METAL2, "AVDD", left + 1.1, Y_RAIL_P)
 
-    # CAP ARRAYS
-    # Half A integrates onto OUTP and half B, mirrored beside it, onto OUTN.
-    # Each array column starts 1.5 um before a free column, so it holds three of them.
-    def aligned(x):
-        return grid.x0 - 1.5 + SLOT * math.ceil((x - grid.x0 + 1.5) / SLOT)
-
-    y_array = max(channel.y.values()) + 10.0
-    x_b = array(L, grid, channel, aligned(x_n), y_array,
-                {"A": "laa", "U": "lua", "I": "OUTP", "R": "ra", "S": "sumn"}, False)
-    x = array(L, grid, channel, aligned(x_b + 14.0), y_array,
-              {"A": "lab", "U": "lub", "I": "OUTN", "R": "rb", "S": "sump"}, True)
-
-    # CMFB CAPS
-    x += 2.0
-    for side, top, bottom in ((5.72, "CMFB", "OUTP"), (8.06, "crpb", "crpa"),
-                              (8.06, "crnb", "crna"), (5.72, "CMFB", "OUTN")):
-        x = cmfb_cap(L, grid, channel, x, y_array, side, top, bottom)
-
-    # SHIELD COLUMNS
-    # A grounded metal 3 column in each gap between switches, up to the references, keeps
-    # the analog columns of neighbouring switches apart. It stops short of an array net
-    # that lands in the same gap.
-    y_top = channel.y["VCMB"] + 0.3
-    for k in range(len(placed) + 2):
-        x = grid.x0 + SLOT * (k - 1)
-        if x > placed[-1].x1:
-            break
-        top = min(y_top, channel.landings.get(round(x, 3), y_top + 1.0) - 0.8)
-        if k - 1 in grid.used and round(x, 3) not in channel.landings:
-            continue
-        L.vwire(METAL3, x, y_dev - 1.0, top)
+    # VSS columns at both ends join the shields to the substrate rail.
+    for x in (left - 0.9, right + 0.9):
+        L.via2(x, Y_RAIL_N)
+        L.vwire(METAL3, x, Y_RAIL_N, channel.shields[-1])
         for yt in channel.shields:
-            if yt < top - 0.2:
-                L.via2(x, yt)
-
-    channel.draw(x_pin, ports)
-    clocks.draw(x_pin, ports)
+            L.via2(x, yt)
+    channel.draw(left - 0.9, right + 0.9, ports)
+    clocks.draw(left - 0.9, right + 0.9, ports)
 
 
 # PICTURE
@@ -752,7 +869,7 @@ def picture(library, path):
     from matplotlib.collections import PolyCollection
 
     colours = {NWELL: "#d8d8a0", ACTIV: "#3c9c3c", GATPOLY: "#c83232", METAL1: "#3264c8",
-               METAL2: "#c8a032", METAL3: "#9b4dca", METAL4: "#32a0a0", MIM: "#8c8c8c",
+               METAL2: "#c8a032", METAL3: "#9b4dca", METAL4: "#32a0a0", METAL5: "#60c060", MIM: "#8c8c8c",
                TOPMETAL2: "#e07020"}
     top = library.top_level()[0]
     x0, y0 = top.bounding_box()[0]
