@@ -475,20 +475,28 @@ LANES = {1: ["VSS", "I", "VSS", "A", "VSS", "U", "VSS"],
          3: ["VSS", "U", "VSS", "A", "VSS", "I", "VSS"]}
 
 # SWITCH PLACEMENT
-# NMOS first, then the PMOS of the same gate. Half B, the right CMFB side and the right
-# side of the chopper use the same positions mirrored.
-HALF = {"A": [("xmp3", "xmp4"), ("xrsa1", "xrsa2"), ("xsra3", "xsra4"), ("xsra1", "xsra2"),
-              ("xsaa1",), ("xsaa2",), ("xsua1",), ("xsua2",)],
-        "B": [("xmp5", "xmp6"), ("xrsb1", "xrsb2"), ("xsrb3", "xsrb4"), ("xsrb1", "xsrb2"),
-              ("xsab2",), ("xsab1",), ("xsub2",), ("xsub1",)]}
-CMFB_SIDE = {"A": [("xm1", "xm2"), ("xm3", "xm4"), ("xm5", "xm6"), ("xm7", "xm8")],
-             "B": [("xm9", "xm10"), ("xm11", "xm12"), ("xm13", "xm14"), ("xm15", "xm16")]}
-# The chopper, from the centre outward. Each summing node and each OTA output has its two
-# switches at equal distances from the centre: sump sumn sumn sump at the inputs and OTAOP
-# OTAON OTAON OTAOP at the outputs.
-CHOPPER_CENTRE = ("xmp1", "xmp2")
-CHOPPER = {"A": [("xcxn",), ("xcip",), ("xcxon1", "xcxon2"), ("xcop1", "xcop2")],
-           "B": [("xcin",), ("xcxp",), ("xcon1", "xcon2"), ("xcxop1", "xcxop2")]}
+# Each entry is the slot's x in its half's own frame and the switch there, NMOS first, then
+# the PMOS of the same gate. Half B, the right CMFB side and the right side of the chopper
+# take the same slots mirrored. The skipped slots (9.8, 23.0, 27.4, 40.6, -22.6) are where
+# lane lines and cap drops come down to the channel.
+HALF = {"A": [(1.0, ("xmp3", "xmp4")), (5.4, ("xrsa1", "xrsa2")), (14.2, ("xsra3", "xsra4")),
+              (18.6, ("xsra1", "xsra2")), (31.8, ("xsaa1",)), (36.2, ("xsaa2",)),
+              (45.0, ("xsua1",)), (49.4, ("xsua2",))],
+        "B": [(1.0, ("xmp5", "xmp6")), (5.4, ("xrsb1", "xrsb2")), (14.2, ("xsrb3", "xsrb4")),
+              (18.6, ("xsrb1", "xsrb2")), (31.8, ("xsab2",)), (36.2, ("xsab1",)),
+              (45.0, ("xsub2",)), (49.4, ("xsub1",))]}
+CMFB_SIDE = {"A": [(-37.4, ("xm1", "xm2")), (-41.8, ("xm3", "xm4")), (-46.2, ("xm5", "xm6")),
+                   (-50.6, ("xm7", "xm8"))],
+             "B": [(-37.4, ("xm9", "xm10")), (-41.8, ("xm11", "xm12")), (-46.2, ("xm13", "xm14")),
+                   (-50.6, ("xm15", "xm16"))]}
+# The chopper, from its centre outward, in the frame of the centre between the halves. The
+# summing nodes read sump sumn sumn sump and the OTA outputs OTAOP OTAON OTAON OTAOP, so
+# each net has its two switches at equal distances from the centre.
+CHOPPER_CENTRE = (-ACTIVE / 2, ("xmp1", "xmp2"))
+CHOPPER = {"A": [(-9.365, ("xcxn",)), (-13.765, ("xcip",)), (-18.165, ("xcxon1", "xcxon2")),
+                 (-26.965, ("xcop1", "xcop2"))],
+           "B": [(-9.365, ("xcin",)), (-13.765, ("xcxp",)), (-18.165, ("xcon1", "xcon2")),
+                 (-26.965, ("xcxop1", "xcxop2"))]}
 
 NETS = {"A": {"A": "laa", "U": "lua", "I": "OUTP", "R": "ra", "S": "sumn", "VSS": "VSS",
               "ct": "CMFB", "cb": "OUTP", "rt": "crpb", "rb": "crpa"},
@@ -726,18 +734,6 @@ def cmfb_cap(F, channel, x, y, side, top, bottom):
     return [F.x(ix), F.x(cx)]
 
 
-def positions(F, count, start, step, reserved):
-    """count switch positions from start, stepping over every landing column."""
-    local = [F.local(r) for r in reserved]
-    found = []
-    x = start
-    while len(found) < count:
-        if all(not (x - 1.6 < r < x + ACTIVE + 1.6) for r in local):
-            found.append(x)
-        x += step
-    return found
-
-
 def slot(L, F, x, names, devices, channel, clocks):
     """A switch at x in F: the NMOS in the lower row and its PMOS right above it. Both
     straps sit below their devices. The NMOS gate falls on the right, the PMOS gate on the
@@ -798,32 +794,29 @@ def draw_sc1(L, netlist):
 
     # SWITCHES
     groups = []
-    F = frames["A"]
-    at_half = positions(F, len(HALF["A"]), 1.0, SLOT, landed)
-    at_cmfb = positions(F, len(CMFB_SIDE["A"]), -33.0, -SLOT, landed)
     for half, F in frames.items():
-        groups.append((F, at_half, HALF[half]))
-        groups.append((F, at_cmfb, CMFB_SIDE[half]))
+        groups.append((F, HALF[half]))
+        groups.append((F, CMFB_SIDE[half]))
     middle = {"A": Frame(L, centre, False), "B": Frame(L, centre, True)}
-    x_centre = -ACTIVE / 2
-    at_chopper = positions(middle["A"], len(CHOPPER["A"]), x_centre - SLOT, -SLOT, landed)
-    for half, F in middle.items():
-        groups.append((F, [x_centre] + at_chopper, [CHOPPER_CENTRE if half == "A" else None] + CHOPPER[half]))
+    groups.append((middle["A"], [CHOPPER_CENTRE] + CHOPPER["A"]))
+    # Half B's side lists the centre slot again, unplaced, for the grounded column beside it.
+    groups.append((middle["B"], [(CHOPPER_CENTRE[0], None)] + CHOPPER["B"]))
     columns = []
-    for F, xs, names in groups:
+    for F, placed in groups:
+        xs = [x for x, _ in placed]
         reach = []
-        for x, pair in zip(xs, names):
-            if pair:
-                reach.append(slot(L, F, x, pair, devices, channel, clocks))
-                columns += [F.x(x + 0.15 - GATE), F.x(x + 0.98 + GATE)]
-            else:
+        for x, pair in placed:
+            if pair is None:
                 reach.append([])
+                continue
+            reach.append(slot(L, F, x, pair, devices, channel, clocks))
+            columns += [F.x(x + 0.15 - GATE), F.x(x + 0.98 + GATE)]
 
         # A grounded metal 3 column between neighbouring switches, up to the shield above
         # their highest track, keeps their analog columns apart.
         order = sorted(range(len(xs)), key=lambda k: xs[k])
         for a, b in zip(order, order[1:]):
-            if abs(xs[b] - xs[a] - SLOT) > 1e-6 or not names[a] and not names[b]:
+            if abs(xs[b] - xs[a] - SLOT) > 1e-6:
                 continue
             x = F.x(xs[a] + ACTIVE / 2 + SLOT / 2)
             top = min(y for y in channel.shields if y > max(reach[a] + reach[b]))
