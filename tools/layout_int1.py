@@ -705,11 +705,14 @@ def array(F, channel, y0, nets):
             landed.append(F.x(x))
 
     # RIGHT PLATE AND SUMMING NODE ON TOP METAL 2
-    # Each joiner runs down past the ring to a stack onto metal 4 below the array.
+    # Each joiner runs down past the ring to a stack onto metal 4 below the array. Every row
+    # strip runs on to the centre of the dummy at its far end, so it crosses every core unit
+    # over its full width. Stopped at the last unit's centre, it gave the units of the end
+    # columns (all alpha Cu) less coupling to their own bottom plate than the Cu units.
     y_drop = y0 - 6.5
     for net, xj in (("R", xs[0] - 7.0), ("S", xs[5] + UNIT + 7.0)):
         y_rows = [ys[rr + 1] + CENTRE + 2.5 for rr in range(6) if (rows[rr][0] == "I") == (net == "S")]
-        ends = (xs[1] + CENTRE, xs[4] + CENTRE)
+        ends = (xs[0] + CENTRE, xs[5] + CENTRE)
         for y in y_rows:
             F.box(TOPMETAL2, min(xj, ends[0]) - half, y - half, max(xj, ends[1]) + half, y + half)
         F.box(TOPMETAL2, xj - half, y_drop - half, xj + half, max(y_rows) + half)
