@@ -76,6 +76,11 @@ xnn outn mid vcm 0 avdd avdd 0 avdd next_half
 rmid mid vcm 100g
 .ends int1_loop
 
+* The extracted kt_sc1 left the operating point with NaN in the transient op that follows
+* the failed gmin and source stepping. 1 TOhm from every node to ground lets it through, and
+* it is a hundred times the deck's own 10 GOhm DC paths.
+.option rshunt=1e12
+
 xvolt avdd dvdd vrefq int1_loop vi=0.5 ii=0
 xcurr avdd dvdd vrefq int1_loop vi=0 ii=0.5
 
