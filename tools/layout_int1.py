@@ -490,13 +490,14 @@ CMFB_SIDE = {"A": [(-37.4, ("xm1", "xm2")), (-41.8, ("xm3", "xm4")), (-46.2, ("x
              "B": [(-37.4, ("xm9", "xm10")), (-41.8, ("xm11", "xm12")), (-46.2, ("xm13", "xm14")),
                    (-50.6, ("xm15", "xm16"))]}
 # The chopper, from its centre outward, in the frame of the centre between the halves. The
-# summing nodes read sump sumn sumn sump and the OTA outputs OTAOP OTAON OTAON OTAOP, so
-# each net has its two switches at equal distances from the centre.
+# summing nodes read sump sumn sumn sump, so each has its two switches at equal distances
+# from the centre. The OTA outputs read OTAOP OTAON OTAOP OTAON instead, so that their
+# tracks have the same length: in the mirrored order OTAOP took 5.7 fF more to ground.
 CHOPPER_CENTRE = (-ACTIVE / 2, ("xmp1", "xmp2"))
 CHOPPER = {"A": [(-9.365, ("xcxn",)), (-13.765, ("xcip",)), (-18.165, ("xcxon1", "xcxon2")),
                  (-26.965, ("xcop1", "xcop2"))],
-           "B": [(-9.365, ("xcin",)), (-13.765, ("xcxp",)), (-18.165, ("xcon1", "xcon2")),
-                 (-26.965, ("xcxop1", "xcxop2"))]}
+           "B": [(-9.365, ("xcin",)), (-13.765, ("xcxp",)), (-18.165, ("xcxop1", "xcxop2")),
+                 (-26.965, ("xcon1", "xcon2"))]}
 
 NETS = {"A": {"A": "laa", "U": "lua", "I": "OUTP", "R": "ra", "S": "sumn", "VSS": "VSS",
               "ct": "CMFB", "cb": "OUTP", "rt": "crpb", "rb": "crpa"},

@@ -6,7 +6,7 @@ its own by KLayout and placed with gdstk. The wiring is drawn at hand-picked coo
 metal 1 for the device strips, gate straps and rails, metal 2 tracks across each row and
 metal 3 drops between rows. `make gds` writes build/gds/kt_ota1.gds, and
 `build/venv/bin/python tools/layout_int1.py --cell kt_ota1 --png doc/img/kt_ota1_layout.png`
-redraws the picture. The cell is 52 by 50 um (2624 um2).
+redraws the picture. The cell is 64 by 52 um (3299 um2).
 
 ![kt_ota1 layout](../img/kt_ota1_layout.png)
 
@@ -17,13 +17,15 @@ Every row shares one gate strap, so each row is one bias net.
 
 | row | devices | gate strap |
 |---|---|---|
-| P1 | xmp_bn, xmp_srcp, xmp_tail, xmp_srcn, xmp_ref, xmp_bnc, xmp_cmb (L = 2 um, fingers of 6 to 10 um) | IBIAS, above |
+| P1 | xmp_bn, xmp_srcp and xmp_srcn in halves about xmp_tail, xmp_ref, xmp_bnc, xmp_cmb (L = 2 um, fingers of 6 to 10 um) | IBIAS, above |
 | AVDD rail | n-well tap under metal 1 and metal 2 | |
 | P2 | xmp_casp, xmp_bpx, xmp_bpc, xmp_casn | VBPC, below |
-| P3 | xmp_inp and xmp_inn in their own n-well on TAIL, with its tap | INP above, INN below |
+| P3 | xmp_inp and xmp_inn in quarters between two end dummies, in their own n-well on TAIL, with its tap | INP above, INN below |
 | N2 | xmn_casp, xmn_casn, xmn_bnx, xmn_bnc | VBNC, above |
-| N1 | the four folding sinks, xmn_bn, xmn_bpc, xmn_cmb | VBN above, CMFB below |
+| N1 | the four folding sinks between two end dummies, xmn_bn, xmn_bpc, xmn_cmb | VBN above, CMFB below |
 | VSS rail | substrate tap under metal 1 and metal 2 | |
+
+A substrate-tap ring runs round the whole cell on metal 1 and joins the VSS rail.
 
 The pair, the sinks and both cascode rows are mirrored about the centre of the tail
 device, so the P and N halves of the output branch see the same wiring. The AVDD and
@@ -32,13 +34,20 @@ nets.
 
 ## Common centroid
 
-- Input pair: xmp_inp and xmp_inn are each drawn as two 15 um devices of two fingers, in
-  the order A B B A (A is xmp_inp).
+- Input pair: xmp_inp and xmp_inn are each drawn as four 7.5 um devices, in the order
+  A B B A B A A B (A is xmp_inp), with a 7.5 um end dummy at each end whose gate, drain and
+  source are on TAIL. Both centroids sit on the tail's centre, and each device has one
+  quarter at each distance from the well's side edges, so both halves are equally far from
+  the well edge on average and a well-proximity shift is common to them.
 - Folding sinks: each of xmn_fixp, xmn_fixn, xmn_cmp and xmn_cmn is drawn as two 4.5 um
-  devices, in the order fixp fixn cmp cmn cmn cmp fixn fixp. All four share one centroid.
+  devices, in the order fixp fixn cmp cmn cmn cmp fixn fixp, with a 4.5 um end dummy on VSS
+  at each end. All four share one centroid.
+- Output sources: xmp_srcp and xmp_srcn are each drawn as two 15 um halves, in the order
+  srcp srcn tail srcn srcp, so both share the tail's centre.
 
-LVS merges the parallel halves, so the schematic keeps one device of the total width for
-each.
+LVS merges the parallel parts, so the schematic keeps one device of the total width for
+each. The four end dummies are also in the schematic (xmp_dpl, xmp_dpr, xmn_dsl, xmn_dsr),
+held off with every terminal on TAIL or VSS.
 
 ## Results
 

@@ -32,9 +32,9 @@ half A's about the centre line between the halves:
 | on the centre line | the CMFB preset switch |
 | either side of the centre | the chopper, from the centre outward: the two input switches of OTAP or OTAN, then the two output gates of OUTP or OUTN |
 
-The chopper's input switches read sump, sumn, sumn, sump across the centre, and its output
-gates OTAOP, OTAON, OTAON, OTAOP, so each net has its two switches at equal distances from
-the centre line. Each switch's gate falls on its own metal 3 column to the clock channel, and
+The chopper's input switches read sump, sumn, sumn, sump across the centre, so each
+summing node has its two switches at equal distances from the centre line. The output gates
+read OTAOP, OTAON, OTAOP, OTAON, so the tracks of the two OTA outputs have the same length. Each switch's gate falls on its own metal 3 column to the clock channel, and
 its drain and source rise on their own columns to the analog channel, so no clock column
 runs beside an analog one. A grounded metal 3 column rises between every two neighbouring
 slots. The nets of the two halves that never meet (laa and lab, ra and rb, OUTP and OUTN,
@@ -89,7 +89,7 @@ this one:
 | lab and OUTN | 41.9 | 0.87 |
 | the left plates of half A against those of half B | 15 to 19.5 | 0 |
 | laa and lua (lab and lub) | | 0.79 |
-| OTAOP and OTAON | 31 | 0.06 |
+| OTAOP and OTAON | 31 | 0.03 |
 | VCM and VCMB | 28 | 0.04 |
 | sump and sumn | 2.0 | 3.3 |
 | parasitic across each alpha Cu unit (ra to laa, over 14) | 0.886 | 0.802 |
@@ -106,12 +106,9 @@ switches, which is common to both and does not unbalance them.
 | ra, rb | 85.2, 85.1 | 58.1, 58.1 | own laa or lab 11.2, own summing node 10.4 |
 | laa, lab | 142.5, 142.5 | 125.7, 125.7 | own ra or rb 11.2 |
 | OTAP, OTAN | 4.8, 5.2 | 2.6, 2.8 | each summing node about 1 |
-| OTAOP, OTAON | 22.6, 17.2 | 18.9, 13.2 | each output 1.5 |
+| OTAOP, OTAON | 19.7, 20.0 | 16.0, 16.1 | each output 1.5 |
 
-The two halves now match within 1 fF on every node but the OTA outputs. OTAOP takes the
-outer output gates of the chopper, so its track is 17.6 um longer than OTAON's and carries
-5.7 fF more to ground. Both nodes are driven by the OTA and loaded by about 1 pF, so this
-is left as it is.
+The two halves now match within 1 fF on every node.
 
 benches/offset.sp, without mismatch, reads the reading shift that kt_int1 leaves with both
 inputs on VBE1, with kt_sc1 and kt_ota1 extracted and kt_bias and kt_phases schematics:
@@ -138,6 +135,9 @@ inputs on VBE1, with kt_sc1 and kt_ota1 extracted and kt_bias and kt_phases sche
 - With the row strips stopped at the last core unit's centre, the units of the end columns
   (all alpha Cu) saw less of their own bottom plate's line than the Cu units. The strips
   now run on to the dummies at both ends.
+- With the chopper's output gates in the mirrored order OTAOP, OTAON, OTAON, OTAOP, the
+  OTAOP track was 17.6 um longer than OTAON's and carried 5.7 fF more to ground (22.6
+  against 17.2 fF). The order OTAOP, OTAON, OTAOP, OTAON gives them equal tracks.
 - With the extracted kt_sc1 in benches/ota1.sp, the operating point failed at tt: gmin
   and source stepping failed, as they do on the schematic too, and the transient operating
   point that followed stopped at NaN in every node. The deck now sets `.option rshunt=1e12`,
