@@ -76,16 +76,16 @@ xnn outn mid vcm 0 avdd avdd 0 avdd next_half
 rmid mid vcm 100g
 .ends int1_loop
 
-* The extracted kt_sc1 left the operating point with NaN in the transient op that follows
-* the failed gmin and source stepping. 1 TOhm from every node to ground lets it through, and
-* it is a hundred times the deck's own 10 GOhm DC paths.
-.option rshunt=1e12
-
 xvolt avdd dvdd vrefq int1_loop vi=0.5 ii=0
 xcurr avdd dvdd vrefq int1_loop vi=0 ii=0.5
 
 .control
 * BIAS AT THE OPERATING POINT
+* Gmin and source stepping never converge on this loop, and the default transient operating
+* point, with the supplies on at once, stopped at NaN at tt and slow on the extracted kt_sc1.
+* So the operating point comes straight from a transient that ramps the supplies over 2 us,
+* as the part powers up, in 10 ns steps to 20 us.
+optran 0 0 0 10n 20u 2u
 op
 let ibias_ua = i(v.xvolt.vib) * 1e6
 let vcm_v = v(xvolt.vcm)

@@ -138,8 +138,12 @@ inputs on VBE1, with kt_sc1 and kt_ota1 extracted and kt_bias and kt_phases sche
 - With the chopper's output gates in the mirrored order OTAOP, OTAON, OTAON, OTAOP, the
   OTAOP track was 17.6 um longer than OTAON's and carried 5.7 fF more to ground (22.6
   against 17.2 fF). The order OTAOP, OTAON, OTAOP, OTAON gives them equal tracks.
-- With the extracted kt_sc1 in benches/ota1.sp, the operating point failed at tt: gmin
-  and source stepping failed, as they do on the schematic too, and the transient operating
-  point that followed stopped at NaN in every node. The deck now sets `.option rshunt=1e12`,
-  which is a hundred times the deck's own 10 GOhm DC paths and far above any impedance that
-  the loop gain sees, and the operating point then goes through.
+- With the extracted kt_sc1 in benches/ota1.sp, the operating point failed at tt and
+  slow. Gmin and source stepping never converge on this loop, with the schematic kt_sc1 or
+  with ideal bias sources too, and the transient operating point that follows, with the
+  supplies switched on at once, stopped at NaN in every node. `.option rshunt=1e12` let tt
+  through but not slow. The deck now skips the stepping and takes the operating point from
+  a transient that ramps the supplies over 2 us, in 10 ns steps to 20 us (`optran 0 0 0 10n
+  20u 2u`), which passes at every corner in about 40 s. The 10 GOhm DC paths do not settle
+  in 20 us, so the summing nodes sit at about 0.9 V and the outputs 0.27 V apart, as after a
+  power-up without reset. Both are inside the OTA's linear range.
