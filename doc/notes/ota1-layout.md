@@ -51,20 +51,22 @@ held off with every terminal on TAIL or VSS.
 
 ## Results
 
-From `signoff run signoff/kt_int1.toml` (SIGNOFF PASS) on the extracted layout (Magic,
-capacitance only, 150 fF of wiring): DRC clean in the kit's KLayout decks, LVS with 24 devices
-and 9 ports matched. The bench is benches/ota1.sp, biased by kt_bias.
+From `signoff run signoff/kt_int1.toml` on the extracted layout (Magic, capacitance only,
+172 fF of wiring): DRC clean in the kit's KLayout decks, LVS with 28 devices and 9 ports
+matched. The bench is benches/ota1.sp: kt_ota1 in a loop built from the extracted kt_sc1
+itself, held in phase two with the chopper straight and the loop broken between kt_sc1's
+OTAP and OTAN and the OTA's inputs, biased by kt_bias.
 
 | corner | IBO1 (uA) | VCM (V) | DC gain (dB) | phase margin (deg) |
 |---|---|---|---|---|
-| tt | 5.73 | 1.366 | 74.7 | 91.4 |
-| slow | 3.96 | 1.271 | 73.9 | 91.3 |
-| fast | 8.57 | 1.519 | 75.7 | 91.4 |
+| tt | 5.73 | 1.366 | 74.2 | 96.6 |
+| slow | 3.96 | 1.271 | 73.9 | 96.7 |
+| fast | 8.57 | 1.519 | 73.8 | 97.2 |
 
-The rows ask for 60 dB and 55 deg. On the schematic the same bench gave 75.2, 74.3 and
-76.2 dB, so the drawn wiring costs about 0.4 dB. The planted fault
-tests/faults/ota1_missing_via.patch leaves out the via that lands TAIL on the pair's
-source track, and LVS catches it.
+The rows ask for 60 dB and 55 deg. The earlier bench, an estimated network with 20 fF on
+each summing node and 50 fF on each output, gave 74.7, 73.9 and 75.7 dB and 91.3 to 91.4
+deg. The planted fault tests/faults/ota1_missing_via.patch leaves out the via that lands
+TAIL on the pair's source track, and LVS catches it.
 
 ## Failures on the way
 
@@ -78,4 +80,6 @@ source track, and LVS catches it.
   plot, so it was gone after `ac` and the deck stopped. The flag is now a `set` variable.
   With EN held low the deck prints ibias_ua and vcm_v near zero and no loop figures.
 - kt_bias reaches its running state at the operating point at all three corners, so the
-  OTA benches need no .nodeset.
+  OTA benches need no .nodeset. With kt_sc1 in the loop, though, the operating point
+  comes from a supply ramp (doc/notes/sc1-layout.md, Failures on the way), and the bias
+  check also asks for bias_ok, since kt_bias now holds it low below its AVDD trip.
