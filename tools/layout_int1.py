@@ -477,8 +477,8 @@ LANES = {1: ["VSS", "I", "VSS", "A", "VSS", "U", "VSS"],
 # SWITCH PLACEMENT
 # Each entry is the slot's x in its half's own frame and the switch there, NMOS first, then
 # the PMOS of the same gate. Half B, the right CMFB side and the right side of the chopper
-# take the same slots mirrored. The skipped slots (9.8, 23.0, 27.4, 40.6, -22.6) are where
-# lane lines and cap drops come down to the channel.
+# take the same slots mirrored. The skipped slots (9.8, 23.0, 27.4 and 40.6 in a half's frame,
+# -22.6 in the chopper's) are where lane lines and cap drops come down to the channel.
 HALF = {"A": [(1.0, ("xmp3", "xmp4")), (5.4, ("xrsa1", "xrsa2")), (14.2, ("xsra3", "xsra4")),
               (18.6, ("xsra1", "xsra2")), (31.8, ("xsaa1",)), (36.2, ("xsaa2",)),
               (45.0, ("xsua1",)), (49.4, ("xsua2",))],

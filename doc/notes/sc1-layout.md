@@ -28,7 +28,7 @@ half A's about the centre line between the halves:
 | slots | switches |
 |---|---|
 | under each array | the output's preset gate, the reset gate across Cint1, the right plate's two gates, the left-plate switches of alpha Cu and of Cu |
-| under each pair of CMFB caps | that half's eight CMFB switches |
+| beside each pair of CMFB caps, on the outer side | that half's eight CMFB switches |
 | on the centre line | the CMFB preset switch |
 | either side of the centre | the chopper, from the centre outward: the two input switches of OTAP or OTAN, then the two output gates of OUTP or OUTN |
 
