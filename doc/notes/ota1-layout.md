@@ -51,7 +51,7 @@ held off with every terminal on TAIL or VSS.
 
 ## Results
 
-From `signoff run signoff/kt_int1.toml` on the extracted layout (Magic, capacitance only,
+From `signoff run signoff/kt_int1.toml` (SIGNOFF PASS) on the extracted layout (Magic, capacitance only,
 172 fF of wiring): DRC clean in the kit's KLayout decks, LVS with 28 devices and 9 ports
 matched. The bench is benches/ota1.sp: kt_ota1 in a loop built from the extracted kt_sc1
 itself, held in phase two with the chopper straight and the loop broken between kt_sc1's

@@ -75,9 +75,8 @@ half A.
 
 ## Results
 
-`signoff run signoff/kt_int1.toml` passes DRC with no errors and matches LVS (54 MOS and 52
-MIM devices after the 48 dummies are dropped). Magic extracts 1929 fF of wiring capacitance
-in kt_sc1.
+DRC finds no errors and LVS matches 54 MOS and 52 MIM devices after the 48 dummies are
+dropped. Magic extracts 1930 fF of wiring capacitance in kt_sc1, against 2112 fF before.
 
 Extracted couplings (capacitance only) with the earlier floorplan, whose bottom-plate lines
 ran under the other groups' units and whose switches were placed in netlist order, and with
@@ -88,7 +87,7 @@ this one:
 | laa and OUTP | 42 | 0.87 |
 | lab and OUTN | 41.9 | 0.87 |
 | the left plates of half A against those of half B | 15 to 19.5 | 0 |
-| laa and lua (lab and lub) | | 0.79 |
+| laa and lua (lab and lub) | not recorded | 0.79 |
 | OTAOP and OTAON | 31 | 0.03 |
 | VCM and VCMB | 28 | 0.04 |
 | sump and sumn | 2.0 | 3.3 |
@@ -110,12 +109,18 @@ switches, which is common to both and does not unbalance them.
 
 The two halves now match within 1 fF on every node.
 
-benches/offset.sp, without mismatch, reads the reading shift that kt_int1 leaves with both
-inputs on VBE1, with kt_sc1 and kt_ota1 extracted and kt_bias and kt_phases schematics:
+`signoff run signoff/kt_int1.toml` ends in SIGNOFF PASS. Its rows on the extracted kt_ota1
+in a loop built from the extracted kt_sc1 are in doc/notes/ota1-layout.md. benches/offset.sp,
+without mismatch, reads the reading shift that kt_int1 leaves with both inputs on VBE1, with
+kt_sc1 and kt_ota1 extracted and kt_bias and kt_phases schematics:
 
 | corner | residual_c (C) | static_c (C) |
 |---|---|---|
-| tt | -0.0038 | 0.0056 |
+| tt | -0.0037 | -0.0017 |
+| slow | -0.0039 | -0.0029 |
+| fast | -0.0040 | -0.0010 |
+
+With the earlier floorplan the same bench read -0.001 and 0.009 C at tt.
 
 ## Failures on the way
 
