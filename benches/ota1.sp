@@ -62,8 +62,10 @@ vinjn inn scn dc 0 ac {vi} 180
 iinjn 0 inn dc 0 ac {ii} 180
 
 * DC PATHS
-* 10 GOhm across each Cint1 sets the summing nodes, and the refreshed CMFB caps hold
-* VCM - VCMB, so CMFB = VCMB + (Vocm - VCM) at DC. Both are open above a few Hz.
+* 10 GOhm across each Cint1 gives the summing nodes a DC path, and the refreshed CMFB caps
+* hold VCM - VCMB, so CMFB = VCMB + (Vocm - VCM) at DC. Both are open above a few Hz. Note
+* that they take milliseconds to settle, so at the operating point below the summing nodes
+* still sit where the supply ramp left them (about 0.9 V).
 rdcp scn outp 10g
 rdcn scp outn 10g
 rcmp outp ocm 10g
