@@ -95,7 +95,8 @@ this one:
 | parasitic across each Cu unit (ra to lua, over 2) | 1.02 | 0.861 |
 
 The parasitic across the units moves alpha by (0.802 - 0.861) / 123 fF, about -0.05 %,
-where it was -0.11 %. sump and sumn now couple through the chopper's interleaved input
+where it was -0.11 %. Swapping the laa and lua lines within their lanes moved neither
+figure by more than 0.004 fF, so the rest does not come from the lane order. sump and sumn now couple through the chopper's interleaved input
 switches, which is common to both and does not unbalance them.
 
 | node | extracted total (fF) | of it to VSS and AVDD (fF) | largest couplings (fF) |
