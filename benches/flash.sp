@@ -1,20 +1,35 @@
 kt_flash thresholds, offset, decision time and supply current
 .option num_threads=1
+.include spice/kt_bias.sp
 .include spice/kt_flash.sp
 
 * SUPPLIES AND REFERENCE
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-venh enh 0 {vdd}
 vq vqsrc 0 1.09
 rq vqsrc vrefq 1k
 cq vrefq 0 10p
 
+* BIAS
+* EN held high from DVDD. The comparator currents and VCM come from kt_bias, whose other
+* outputs carry the reference diodes of kt_ota1 and kt_ota2 and the sampling load on VBE.
+* kt_bias has its own AVDD source, so that iavdd is the flash's current alone.
+vavddb avddb 0 {vdd}
+.subckt ota_ref AVDD IBIAS
+xm IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=24u l=2u ng=1 as=9.12p ad=9.12p ps=48.8u pd=48.8u
+.ends ota_ref
+xbias avddb dvdd 0 dvdd vbe1 vbe8 vcm ibo1 ibo2 ib1 ib2 ib3 ib4 ib5 ib6 ib7 enh bias_ok
++ dvok kt_bias
+xlo1 avddb ibo1 ota_ref
+xlo2 avddb ibo2 ota_ref
+cl1 vbe1 0 2p
+cl8 vbe8 0 2p
+
 * U2 DRIVE
 * vd is the differential command about VCM; the control section writes its levels
 vd vd 0 dc 0 pwl(0 0 1u 0)
-bup upsrc 0 v = 1.36 + v(vd)/2
-bun unsrc 0 v = 1.36 - v(vd)/2
+bup upsrc 0 v = v(vcm) + v(vd)/2
+bun unsrc 0 v = v(vcm) - v(vd)/2
 rup upsrc u2p 5k
 run unsrc u2n 5k
 
@@ -29,15 +44,6 @@ bckm ckmsrc 0 v = {vdd}*v(ckmon)
 rckm ckmsrc ckm 200
 bckf ckfsrc 0 v = {vdd}*v(ckfon)
 rckf ckfsrc ckf 200
-
-* BIAS CURRENTS
-ib1 ib1 0 1u
-ib2 ib2 0 1u
-ib3 ib3 0 1u
-ib4 ib4 0 1u
-ib5 ib5 0 1u
-ib6 ib6 0 1u
-ib7 ib7 0 1u
 
 xflash avdd dvdd 0 vrefq enh u2p u2n ckm ckf ib1 ib2 ib3 ib4 ib5 ib6 ib7
 + c1 c2 c3 c4 c5 c6 c7 vh kt_flash
@@ -57,6 +63,10 @@ xl4 c4 dvdd 0 logic_load
 xl5 c5 dvdd 0 logic_load
 xl6 c6 dvdd 0 logic_load
 xl7 c7 dvdd 0 logic_load
+
+* VH goes to one AVDD inverter in kt_phases
+xlvhn vhb vh 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlvhp vhb vh avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 cvh vh 0 10f
 
 .control
@@ -92,6 +102,7 @@ let level = vector(8)
 let trip = vector(8)
 let beyond = vector(8)*0
 let vq = 0
+let vcm_level = 0
 let iavdd = 0
 let half = 0
 let vhalf = 0
@@ -125,7 +136,7 @@ foreach k 1 2 3 4 5 6 7
   let roof[$k] = hi[$k]
 end
 
-save v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(ckm) v(ckf) v(vrefq) v(avdd) v(dvdd) i(vavdd)
+save v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(ckm) v(ckf) v(vrefq) v(vcm) v(avdd) v(dvdd) i(vavdd)
 
 * BISECTION
 * One clock per open comparator and round, each at the middle of its bracket.
@@ -185,6 +196,9 @@ while (round < 12) and (open > 0)
     let vqrun = -1
     meas tran vqrun find v(vrefq) at=$&tfirst > /dev/null
     let vq = vqrun
+    let vcmrun = -1
+    meas tran vcmrun find v(vcm) at=$&tfirst > /dev/null
+    let vcm_level = vcmrun
     let half = v(dvdd)[0]/2
     let vhalf = v(avdd)[0]/2
   end
@@ -236,6 +250,11 @@ while (round < 12) and (open > 0)
 end
 
 * THRESHOLDS
+* A bias that did not start leaves VCM near VSS and the tails off.
+if vcm_level < 0.8
+  echo "kt_bias not started: VCM $&vcm_level V"
+  let failed = 1
+end
 if (open > 0) or (vq <= 0) or (misread > 0)
   let failed = 1
 end
@@ -369,6 +388,7 @@ if failed = 0
   echo "gain_max = $&gain_max"
   echo "offset_mv = $&offset_mv"
   echo "threshold_error_bins = $&error_max"
+  echo "vcm_v = $&vcm_level"
 end
 if delays = 14
   echo "decision_ns = $&delay_max"
