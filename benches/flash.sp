@@ -19,7 +19,7 @@ vavddb avddb 0 {vdd}
 xm IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=24u l=2u ng=1 as=9.12p ad=9.12p ps=48.8u pd=48.8u
 .ends ota_ref
 xbias avddb dvdd 0 dvdd vbe1 vbe8 vcm ibo1 ibo2 ib1 ib2 ib3 ib4 ib5 ib6 ib7 enh bias_ok
-+ dvok kt_bias
++ dvok vrefq kt_bias
 xlo1 avddb ibo1 ota_ref
 xlo2 avddb ibo2 ota_ref
 cl1 vbe1 0 2p

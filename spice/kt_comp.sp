@@ -1,33 +1,69 @@
-.subckt kt_comp AVDD DVDD VSS INP INN REFP REFN CKB IBIAS OUT OUTH
+.subckt kt_comp AVDD DVDD VSS INP INN REFP REFN CK IBIAS OUT OUTH
 
 * BIAS
-xmb IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=16u l=4u ng=1 as=6.08p ad=6.08p ps=32.76u pd=32.76u   ; two tail units, so each tail carries IBIAS/2
-xmtu CSU IBIAS AVDD AVDD sg13_hv_pmos w=8u l=4u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u   ; tail of the U2 pair
-xmtr CSR IBIAS AVDD AVDD sg13_hv_pmos w=8u l=4u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u   ; tail of the tap pair
+* The tails run at gm/ID 12, so each keeps below 0.2 V of saturation voltage with the U2
+* pair's common mode at 1.56 V and AVDD at 3.0 V.
+xmb IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=48u l=4u ng=1 as=18.24p ad=18.24p ps=96.76u pd=96.76u   ; two tail units, so each tail carries IBIAS/2
+xmtu CSU IBIAS AVDD AVDD sg13_hv_pmos w=24u l=4u ng=1 as=9.12p ad=9.12p ps=48.76u pd=48.76u   ; tail of the U2 pair, 96 um2 for 1 % tail mismatch
+xmtr CSR IBIAS AVDD AVDD sg13_hv_pmos w=24u l=4u ng=1 as=9.12p ad=9.12p ps=48.76u pd=48.76u   ; tail of the tap pair
 
-* INPUT PAIRS
-xm1 A INP CSU CSU sg13_hv_pmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-xm2 B INN CSU CSU sg13_hv_pmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-xm3 B REFP CSR CSR sg13_hv_pmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-xm4 A REFN CSR CSR sg13_hv_pmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+* PREAMP
+* Both pairs run in strong inversion with their bulk on their own source, so each
+* pair is the same function of its differential input whatever its common mode.
+* The long narrow gate keeps the pair linear past the largest threshold (0.41 V).
+xm1 A INP CSU CSU sg13_hv_pmos w=1.2u l=9.6u ng=1 as=0.46p ad=0.46p ps=3.16u pd=3.16u   ; gm/ID 4.3 as W/L 1/12, 7.7 um2 for 1.6 mV sigma(Vt)
+xm2 B INN CSU CSU sg13_hv_pmos w=1.2u l=9.6u ng=1 as=0.46p ad=0.46p ps=3.16u pd=3.16u   ; matched to xm1
+xm3 B REFP CSR CSR sg13_hv_pmos w=1.2u l=9.6u ng=1 as=0.46p ad=0.46p ps=3.16u pd=3.16u   ; matched to xm1
+xm4 A REFN CSR CSR sg13_hv_pmos w=1.2u l=9.6u ng=1 as=0.46p ad=0.46p ps=3.16u pd=3.16u   ; matched to xm1
 
-* RACE LATCH
-xmra A CKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-xmrb B CKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-xmxa A B VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-xmxb B A VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+* LOADS
+* The resistor in series with each diode sets the gain, so the latch offset reaches the
+* input divided by about 0.6 instead of 0.2. A and B sit 0.23 V above the diode, at 0.72
+* to 0.99 V over the corners, which keeps the tap device on T5 (0.34 V) saturated.
+xr5 A A2 VSS rppd w=0.5u l=86.5u b=9   ; 450 kOhm, preamp gain 0.4 at j = +-3 and 0.5 to 0.75 at j = 0
+xr6 B B2 VSS rppd w=0.5u l=86.5u b=9
+xm5 A2 A2 VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; gm/ID 14, 16 um2: its 2.5 mV of Vt mismatch is divided by the gain
+xm6 B2 B2 VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; matched to xm5
 
-* HOLD LATCH
-xmsa OUTH A VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-xmsb HB B VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-xmkn1 OUTH HB VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 as=0.11p ad=0.11p ps=1.36u pd=1.36u
-xmkp1 OUTH HB AVDD AVDD sg13_hv_pmos w=0.3u l=2u ng=1 as=0.11p ad=0.11p ps=1.36u pd=1.36u
-xmkn2 HB OUTH VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 as=0.11p ad=0.11p ps=1.36u pd=1.36u
-xmkp2 HB OUTH AVDD AVDD sg13_hv_pmos w=0.3u l=2u ng=1 as=0.11p ad=0.11p ps=1.36u pd=1.36u
+* LATCH
+* The input devices sit on VSS and the clock switches sit on their drains, so no node
+* under the input gates floats while CK is low. With a clocked tail under the pair, the
+* charge kicked into A and B at an edge depended on how long the comparator had idled.
+xm7 XA A VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; 16 um2, 2.5 mV of Vt mismatch at A
+xm8 XB B VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; matched to xm7
+xm9 DA CK XA VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; clock switch, small drain so DA loses little charge to XA
+xm9b DB CK XB VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; matched to xm9
+xm10 OA OB DA VSS sg13_hv_nmos w=2u l=0.9u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u   ; NMOS cross pair, 1.8 um2 so its offset stays under that of xm7
+xm11 OB OA DB VSS sg13_hv_nmos w=2u l=0.9u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u   ; matched to xm10
+xm12 OA OB AVDD AVDD sg13_hv_pmos w=2u l=0.9u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u   ; PMOS cross pair
+xm13 OB OA AVDD AVDD sg13_hv_pmos w=2u l=0.9u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u   ; matched to xm12
+xm14 OA CK AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u   ; precharge
+xm15 OB CK AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+xm16 DA CK AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+xm17 DB CK AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 
-* OUTPUTS
-xmon OUT HB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-xmop OUT HB DVDD DVDD sg13_hv_pmos w=3u l=0.45u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u
+* SET AND RESET DRIVERS
+* SB rises when OB falls, which means (INP - INN) > (REFP - REFN)
+xm18 SA OA VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u   ; set driver, minimum inverter
+xm19 SA OA AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xm20 SB OB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+xm21 SB OB AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+
+* AVDD HOLD LATCH
+* weak long keepers, so the set and reset devices flip the latch at any corner
+xm22 H HB VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 as=0.11p ad=0.11p ps=1.36u pd=1.36u   ; long keeper, loses to the set devices
+xm23 H HB AVDD AVDD sg13_hv_pmos w=0.3u l=2u ng=1 as=0.11p ad=0.11p ps=1.36u pd=1.36u
+xm24 HB H VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 as=0.11p ad=0.11p ps=1.36u pd=1.36u
+xm25 HB H AVDD AVDD sg13_hv_pmos w=0.3u l=2u ng=1 as=0.11p ad=0.11p ps=1.36u pd=1.36u
+xm26 HB SB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; set device, four keepers strong
+xm27 H SA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xm28 OUTH HB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; AVDD output for the loop, drives the DAC select gates
+xm29 OUTH HB AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+
+* DVDD OUTPUT
+* HB swings the full AVDD, so an inverter on DVDD shifts the level down with no static current.
+xm30 OUT HB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; drives one stdcell input and its wire
+xm31 OUT HB DVDD DVDD sg13_hv_pmos w=3u l=0.45u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u
 
 * WIRE LOADS
 cw_a A VSS 2f

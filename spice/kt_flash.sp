@@ -4,21 +4,15 @@
 * LADDER
 xladder VREFQ VSS ENH T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 kt_ladder
 
-* CLOCK INVERTERS
-xmckmp ckmb CKM AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-xmckmn ckmb CKM VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-xmckfp ckfb CKF AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-xmckfn ckfb CKF VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-
 * COMPARATORS
 * comparator k weighs U2 against T(4+k) - T(12-k), a threshold of (k-4)*VREFQ/8
-xcomp1 AVDD DVDD VSS U2P U2N T5 T11 ckfb IB1 C1 VH1 kt_comp
-xcomp2 AVDD DVDD VSS U2P U2N T6 T10 ckfb IB2 C2 VH2 kt_comp
-xcomp3 AVDD DVDD VSS U2P U2N T7 T9 ckfb IB3 C3 VH3 kt_comp
-xcomp4 AVDD DVDD VSS U2P U2N T8 T8 ckmb IB4 C4 VH kt_comp
-xcomp5 AVDD DVDD VSS U2P U2N T9 T7 ckfb IB5 C5 VH5 kt_comp
-xcomp6 AVDD DVDD VSS U2P U2N T10 T6 ckfb IB6 C6 VH6 kt_comp
-xcomp7 AVDD DVDD VSS U2P U2N T11 T5 ckfb IB7 C7 VH7 kt_comp
+xcomp1 AVDD DVDD VSS U2P U2N T5 T11 CKF IB1 C1 VH1 kt_comp
+xcomp2 AVDD DVDD VSS U2P U2N T6 T10 CKF IB2 C2 VH2 kt_comp
+xcomp3 AVDD DVDD VSS U2P U2N T7 T9 CKF IB3 C3 VH3 kt_comp
+xcomp4 AVDD DVDD VSS U2P U2N T8 T8 CKM IB4 C4 VH kt_comp
+xcomp5 AVDD DVDD VSS U2P U2N T9 T7 CKF IB5 C5 VH5 kt_comp
+xcomp6 AVDD DVDD VSS U2P U2N T10 T6 CKF IB6 C6 VH6 kt_comp
+xcomp7 AVDD DVDD VSS U2P U2N T11 T5 CKF IB7 C7 VH7 kt_comp
 
 * WIRE LOADS
 cw_u2p U2P VSS 5f
