@@ -42,28 +42,23 @@ xm15 OB CK AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u
 xm16 DA CK AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 xm17 DB CK AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 
-* SET AND RESET DRIVERS
-* SB rises when OB falls, which means (INP - INN) > (REFP - REFN)
-xm18 SA OA VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u   ; set driver, minimum inverter
-xm19 SA OA AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-xm20 SB OB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-xm21 SB OB AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-
-* AVDD HOLD LATCH
-* weak long keepers, so the set and reset devices flip the latch at any corner
-xm22 H HB VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 as=0.11p ad=0.11p ps=1.36u pd=1.36u   ; long keeper, loses to the set devices
-xm23 H HB AVDD AVDD sg13_hv_pmos w=0.3u l=2u ng=1 as=0.11p ad=0.11p ps=1.36u pd=1.36u
-xm24 HB H VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 as=0.11p ad=0.11p ps=1.36u pd=1.36u
-xm25 HB H AVDD AVDD sg13_hv_pmos w=0.3u l=2u ng=1 as=0.11p ad=0.11p ps=1.36u pd=1.36u
-xm26 HB SB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; set device, four keepers strong
-xm27 H SA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-xm28 OUTH HB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; AVDD output for the loop, drives the DAC select gates
-xm29 OUTH HB AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+* HOLD LATCH
+* Two NAND gates on the precharged latch outputs. Both high holds the last decision, and the
+* side that falls sets its own gate, so no drivers or keepers are needed. OB falls, and OUTH
+* and OUT rise, when (INP - INN) > (REFP - REFN).
+xm18 OUTH OB AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; OUTH drives the DAC select gates of the loop
+xm19 OUTH HB AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xm20 OUTH OB NH VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xm21 NH HB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xm22 HB OA AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; matched to xm18, so OA and OB carry the same load
+xm23 HB OUTH AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xm24 HB OA NHB VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xm25 NHB OUTH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
 * DVDD OUTPUT
 * HB swings the full AVDD, so an inverter on DVDD shifts the level down with no static current.
-xm30 OUT HB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; drives one stdcell input and its wire
-xm31 OUT HB DVDD DVDD sg13_hv_pmos w=3u l=0.45u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u
+xm26 OUT HB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; drives one stdcell input and its wire
+xm27 OUT HB DVDD DVDD sg13_hv_pmos w=3u l=0.45u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u
 
 * WIRE LOADS
 cw_a A VSS 2f
