@@ -42,23 +42,31 @@ xm15 OB CK AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u
 xm16 DA CK AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 xm17 DB CK AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 
+* SET DRIVERS
+* Inverters keep the hold latch's state off OA and OB. With NAND gates on OA and OB, the
+* gate capacitance each side showed depended on the last decision, which shifted every
+* threshold by 19 mV towards the held output.
+xm18 SA OA VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u   ; minimum inverter, light load on the latch
+xm19 SA OA AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; twice the NMOS for a mid-rail threshold
+xm20 SB OB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u   ; matched to xm18
+xm21 SB OB AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; matched to xm19
+
 * HOLD LATCH
-* Two NAND gates on the precharged latch outputs. Both high holds the last decision, and the
-* side that falls sets its own gate, so no drivers or keepers are needed. OB falls, and OUTH
-* and OUT rise, when (INP - INN) > (REFP - REFN).
-xm18 OUTH OB AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; OUTH drives the DAC select gates of the loop
-xm19 OUTH HB AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-xm20 OUTH OB NH VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-xm21 NH HB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-xm22 HB OA AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; matched to xm18, so OA and OB carry the same load
-xm23 HB OUTH AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-xm24 HB OA NHB VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-xm25 NHB OUTH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+* NOR pair: SB rises when OB falls, which means (INP - INN) > (REFP - REFN), and sets OUTH.
+* While precharged, SA and SB are both low and the pair holds the last decision.
+xm22 OUTH SA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; OUTH drives the DAC select gates of the loop
+xm23 OUTH HB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; matched to xm22
+xm24 OUTH SA PH AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; two in series, 2 um of pull-up
+xm25 PH HB AVDD AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; matched to xm24
+xm26 HB SB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; matched to xm22, so SA and SB carry the same load
+xm27 HB OUTH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; matched to xm22
+xm28 HB SB PHB AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; matched to xm24
+xm29 PHB OUTH AVDD AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; matched to xm24
 
 * DVDD OUTPUT
 * HB swings the full AVDD, so an inverter on DVDD shifts the level down with no static current.
-xm26 OUT HB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; drives one stdcell input and its wire
-xm27 OUT HB DVDD DVDD sg13_hv_pmos w=3u l=0.45u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u
+xm30 OUT HB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; drives one stdcell input and its wire
+xm31 OUT HB DVDD DVDD sg13_hv_pmos w=3u l=0.45u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u   ; rises fast enough at 1.08 V and -40 C
 
 * WIRE LOADS
 cw_a A VSS 2f
