@@ -1,17 +1,17 @@
 .subckt kt_comp AVDD DVDD VSS INP INN REFP REFN CK IBIAS OUT OUTH
 
 * BIAS
-* The tails run at gm/ID 12, so each keeps below 0.2 V of saturation voltage with the U2
-* pair's common mode at 1.56 V and AVDD at 3.0 V.
+* Wide tails at gm/ID 12 saturate at 0.16 V. At 3.0 V and 125 C, with VCM at 1.56 V (ss), the
+* U2 tail keeps 0.33 V across it, where the earlier 2 um / 16 um tails needed 0.49 V.
 xmb IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=48u l=4u ng=1 as=18.24p ad=18.24p ps=96.76u pd=96.76u   ; two tail units, so each tail carries IBIAS/2
 xmtu CSU IBIAS AVDD AVDD sg13_hv_pmos w=24u l=4u ng=1 as=9.12p ad=9.12p ps=48.76u pd=48.76u   ; tail of the U2 pair, 96 um2 for 1 % tail mismatch
-xmtr CSR IBIAS AVDD AVDD sg13_hv_pmos w=24u l=4u ng=1 as=9.12p ad=9.12p ps=48.76u pd=48.76u   ; tail of the tap pair
+xmtr CSR IBIAS AVDD AVDD sg13_hv_pmos w=24u l=4u ng=1 as=9.12p ad=9.12p ps=48.76u pd=48.76u   ; tail of the tap pair, matched to xmtu
 
 * PREAMP
 * Both pairs run in strong inversion with their bulk on their own source, so each
 * pair is the same function of its differential input whatever its common mode.
 * The long narrow gate keeps the pair linear past the largest threshold (0.41 V).
-xm1 A INP CSU CSU sg13_hv_pmos w=1.2u l=9.6u ng=1 as=0.46p ad=0.46p ps=3.16u pd=3.16u   ; gm/ID 4.3 as W/L 1/12, 7.7 um2 for 1.6 mV sigma(Vt)
+xm1 A INP CSU CSU sg13_hv_pmos w=1.2u l=9.6u ng=1 as=0.46p ad=0.46p ps=3.16u pd=3.16u   ; gm/ID 3.5 hot, W/L 1/8 for 0.1 V less VSG than 1/12, 11.5 um2 for 1.3 mV sigma(Vt)
 xm2 B INN CSU CSU sg13_hv_pmos w=1.2u l=9.6u ng=1 as=0.46p ad=0.46p ps=3.16u pd=3.16u   ; matched to xm1
 xm3 B REFP CSR CSR sg13_hv_pmos w=1.2u l=9.6u ng=1 as=0.46p ad=0.46p ps=3.16u pd=3.16u   ; matched to xm1
 xm4 A REFN CSR CSR sg13_hv_pmos w=1.2u l=9.6u ng=1 as=0.46p ad=0.46p ps=3.16u pd=3.16u   ; matched to xm1
@@ -21,7 +21,7 @@ xm4 A REFN CSR CSR sg13_hv_pmos w=1.2u l=9.6u ng=1 as=0.46p ad=0.46p ps=3.16u pd
 * input divided by about 0.6 instead of 0.2. A and B sit 0.23 V above the diode, at 0.72
 * to 0.99 V over the corners, which keeps the tap device on T5 (0.34 V) saturated.
 xr5 A A2 VSS rppd w=0.5u l=86.5u b=9   ; 450 kOhm, preamp gain 0.4 at j = +-3 and 0.5 to 0.75 at j = 0
-xr6 B B2 VSS rppd w=0.5u l=86.5u b=9
+xr6 B B2 VSS rppd w=0.5u l=86.5u b=9   ; matched to xr5
 xm5 A2 A2 VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; gm/ID 14, 16 um2: its 2.5 mV of Vt mismatch is divided by the gain
 xm6 B2 B2 VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; matched to xm5
 
@@ -38,14 +38,14 @@ xm11 OB OA DB VSS sg13_hv_nmos w=2u l=0.9u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.
 xm12 OA OB AVDD AVDD sg13_hv_pmos w=2u l=0.9u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u   ; PMOS cross pair
 xm13 OB OA AVDD AVDD sg13_hv_pmos w=2u l=0.9u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u   ; matched to xm12
 xm14 OA CK AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u   ; precharge
-xm15 OB CK AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-xm16 DA CK AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-xm17 DB CK AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+xm15 OB CK AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u   ; matched to xm14
+xm16 DA CK AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u   ; resets DA, so no decision is left on it
+xm17 DB CK AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u   ; matched to xm16
 
 * SET DRIVERS
 * Inverters keep the hold latch's state off OA and OB. With NAND gates on OA and OB, the
 * gate capacitance each side showed depended on the last decision, which shifted every
-* threshold by 19 mV towards the held output.
+* threshold by 19 mV.
 xm18 SA OA VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u   ; minimum inverter, light load on the latch
 xm19 SA OA AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; twice the NMOS for a mid-rail threshold
 xm20 SB OB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u   ; matched to xm18
