@@ -1,11 +1,12 @@
 .subckt kt_comp AVDD DVDD VSS INP INN REFP REFN CK IBIAS OUT OUTH
 
 * BIAS
-* Wide tails at gm/ID 12 saturate at 0.16 V. At 3.0 V and 125 C, with VCM at 1.56 V (ss), the
-* U2 tail keeps 0.33 V across it, where the earlier 2 um / 16 um tails needed 0.49 V.
-xmb IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=48u l=4u ng=1 as=18.24p ad=18.24p ps=96.76u pd=96.76u   ; two tail units, so each tail carries IBIAS/2
-xmtu CSU IBIAS AVDD AVDD sg13_hv_pmos w=24u l=4u ng=1 as=9.12p ad=9.12p ps=48.76u pd=48.76u   ; tail of the U2 pair, 96 um2 for 1 % tail mismatch
-xmtr CSR IBIAS AVDD AVDD sg13_hv_pmos w=24u l=4u ng=1 as=9.12p ad=9.12p ps=48.76u pd=48.76u   ; tail of the tap pair, matched to xmtu
+* Short wide tails at gm/ID 12 saturate at 0.16 V. At 3.0 V and 125 C, with VCM at 1.56 V (ss),
+* the U2 tail keeps 0.33 V across it, where the earlier 2 um / 16 um tails needed 0.49 V.
+* Tails of 24 um / 4 um stopped the fast flash bench in 'timestep too small', so they are short.
+xmb IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=24u l=2u ng=1 as=9.12p ad=9.12p ps=48.76u pd=48.76u   ; two tail units, so each tail carries IBIAS/2
+xmtu CSU IBIAS AVDD AVDD sg13_hv_pmos w=12u l=2u ng=1 as=4.56p ad=4.56p ps=24.76u pd=24.76u   ; tail of the U2 pair, 24 um2 for 1.5 % tail mismatch
+xmtr CSR IBIAS AVDD AVDD sg13_hv_pmos w=12u l=2u ng=1 as=4.56p ad=4.56p ps=24.76u pd=24.76u   ; tail of the tap pair, matched to xmtu
 
 * PREAMP
 * Both pairs run in strong inversion with their bulk on their own source, so each

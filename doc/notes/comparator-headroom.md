@@ -1,0 +1,50 @@
+# Comparator headroom at 125 C and 3.0 V, and a leaner kt_comp
+
+kt_comp is a preamp of two PMOS pairs (U2 and the ladder taps) into resistor-diode loads, a
+clocked latch precharged high, and a hold latch that keeps the decision while the latch is
+precharged. Each of the seven comparators of kt_flash takes its own current from kt_bias on
+IBIAS and splits it into two tails of IBIAS/2.
+
+## Tail headroom
+
+The U2 pair sits at VCM, which kt_bias raises to 1.56 V at 125 C (ss). With AVDD at 3.0 V and the
+pair's VSG of 1.1 V, the U2 tail is left with about 0.3 V. The earlier tails (2 um / 16 um, gm/ID 3.6)
+needed 0.49 V to saturate, so the U2 tail ran in triode, carried 15 to 20 % less than the tap
+tail, and every threshold away from zero grew with it.
+
+We moved the tails to gm/ID 12, which saturates them at 0.16 V, and widened the input pairs
+from W/L 1/12 to 1/8, which takes about 0.1 V off their VSG. Operating point of comparator 4 in
+the flash bench, at 125 C and 3.0 V:
+
+| devices | VCM | VSD of U2 tail | its VDSAT | U2 tail against tap tail |
+|---|---|---|---|---|
+| tt, before | 1.528 V | 0.327 V | 0.507 V | 0.63 against 0.74 uA |
+| ss, before | 1.561 V | 0.282 V | 0.492 V | 0.53 against 0.67 uA |
+| tt, after | 1.528 V | 0.391 V | 0.159 V | 0.743 against 0.746 uA |
+| ss, after | 1.561 V | 0.326 V | 0.158 V | 0.671 against 0.674 uA |
+
+## Devices
+
+| section | before | after |
+|---|---|---|
+| bias and tails | 4 | 3 (one diode of two tail units) |
+| input pairs, loads, latch | 18 | 18 |
+| set drivers | 4 | 4 |
+| AVDD hold latch and OUTH | 8 | 8 (NOR pair driving OUTH directly) |
+| DVDD hold latch and OUT | 8 | 2 (one DVDD inverter on HB) |
+| total | 42 | 35 |
+
+The flash holds 246 PSP103 devices instead of 295 (the ladder's switch is the one besides the
+comparators). The DVDD inverter works because HB swings the full AVDD, so its gate turns the
+DVDD NMOS fully on and the PMOS fully off, and there is no static current.
+
+## Failures met
+
+- **NAND hold latch.** A first draft took the hold latch straight from OA and OB as two NAND
+  gates, which saved the four set-driver devices. At tt every threshold moved by +19 mV
+  (comparator 4 at 19.2 mV with no mismatch, gains 0.83 to 1.14), and the decision-time run
+  stopped in 'timestep too small'. We take the cause to be the NAND inputs, whose gate
+  capacitance depends on the held state, so OA and OB were loaded unevenly after every
+  decision. The set drivers are back, and a NOR pair on SA and SB holds the decision. The
+  offset went back to the search's quantum (2.1 mV) and the stop went away.
+- **Wide tails at fast.** FAILURE_FAST
