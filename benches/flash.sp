@@ -123,7 +123,9 @@ let found = 0
 * regenerates. A step that spanned the snap of a latch driven close to its threshold
 * sent Newton far away, PSP103 returned NaN, and the run stopped in 'timestep too small'
 * (fast corner, 3.5 ns after an edge, with steps up to 100 ns allowed).
-set settle = ( 3 4 5 6 7 8 10 12 14 17 20 25 30 40 )
+* With kt_bias in the bench, a 2 ns step across the slow corner's decision near 9 ns stopped
+* the run on the core's HBT, so the breakpoints are 0.5 ns apart up to 12 ns.
+set settle = ( 2.5 3 3.5 4 4.5 5 5.5 6 6.5 7 7.5 8 8.5 9 9.5 10 10.5 11 11.5 12 13 14 15 17 20 25 30 40 )
 
 * SEARCH WINDOWS
 * The first bracket is a quarter bin either side, four to six times the offset's sigma

@@ -12,9 +12,15 @@ compared with the limits of signoff/kaytherm.limits.toml by reading them.
 | fast_hot_low | ff | 3.0 V | 1.08 V | 125 C | bcs |
 | ss_bcs | ss | 3.0 V | 1.08 V | -40 C | bcs |
 | ff_wcs | ff | 3.6 V | 1.32 V | 125 C | wcs |
+| tt_hot_low | tt | 3.0 V | 1.2 V | 125 C | typical |
+| ss_hot_low | ss | 3.0 V | 1.08 V | 125 C | wcs |
 
 slow_cold is the same corner as slow in signoff/kaytherm.limits.toml. It is kept here so that
 all four columns come from one set of runs.
+
+tt_hot_low and ss_hot_low give the U2 pair of kt_comp its least headroom (doc/notes/comparator-headroom.md).
+The flash rows of signoff/kaytherm.toml run there with 20 mismatch seeds, and the other block benches
+have not been run at these two crossings yet.
 
 The benches are those of signoff/kaytherm.toml: the same decks, the same powerdown command
 with its cell list and time limit, and the same block list. One difference matters.
