@@ -12,16 +12,19 @@ pair's VSG of 1.1 V, the U2 tail is left with about 0.3 V. The earlier tails (2 
 needed 0.49 V to saturate, so the U2 tail ran in triode, carried 15 to 20 % less than the tap
 tail, and every threshold away from zero grew with it.
 
-We moved the tails to gm/ID 12, which saturates them at 0.16 V, and widened the input pairs
-from W/L 1/12 to 1/8, which takes about 0.1 V off their VSG. Operating point of comparator 4 in
+We moved the tails to gm/ID 12 (12 um / 2 um), which saturates them at 0.16 V, and widened the
+input pairs from W/L 1/12 to 1/8, which takes about 0.1 V off their VSG. Operating point of comparator 4 in
 the flash bench, at 125 C and 3.0 V:
 
 | devices | VCM | VSD of U2 tail | its VDSAT | U2 tail against tap tail |
 |---|---|---|---|---|
 | tt, before | 1.528 V | 0.327 V | 0.507 V | 0.63 against 0.74 uA |
 | ss, before | 1.561 V | 0.282 V | 0.492 V | 0.53 against 0.67 uA |
-| tt, after | 1.528 V | 0.391 V | 0.159 V | 0.743 against 0.746 uA |
-| ss, after | 1.561 V | 0.326 V | 0.158 V | 0.671 against 0.674 uA |
+| tt, after | 1.528 V | 0.391 V | 0.158 V | 0.743 against 0.748 uA |
+| ss, after | 1.561 V | 0.326 V | 0.157 V | 0.670 against 0.676 uA |
+
+The ss figure leaves 0.17 V of margin above VDSAT. The price is tail matching, which we
+estimate at 1.5 % for 24 um2 at gm/ID 12 against 0.4 % before. The seed runs below include it.
 
 ## Devices
 
@@ -47,4 +50,26 @@ DVDD NMOS fully on and the PMOS fully off, and there is no static current.
   capacitance depends on the held state, so OA and OB were loaded unevenly after every
   decision. The set drivers are back, and a NOR pair on SA and SB holds the decision. The
   offset went back to the search's quantum (2.1 mV) and the stop went away.
-- **Wide tails at fast.** FAILURE_FAST
+- **Long tails at fast.** The first gm/ID 12 tails were 24 um / 4 um with a 48 um / 4 um diode.
+  At the fast corner, and at ff with 125 C and 3.0 V, the flash bench stopped in 'timestep
+  too small' with every node NaN, once the latches fired (1.76 us and 0.25 us). The same
+  deck with the old narrow tails ran through, and so did tails of 12 um / 2 um at the same
+  gm/ID, with half the gate width and a quarter of the gate area. We kept the short tails.
+  The device that first returned NaN was not found.
+- **Step across the decision at slow.** With the short tails the slow run stopped in the
+  decision-time transient 9 ns after an edge, on kt_bias's core HBT, where the bench allowed
+  2 ns steps between its breakpoints at 8 and 10 ns. The comparators decide at about 9 ns at
+  slow, and kt_bias is now solved with them. The breakpoints are now 0.5 ns apart from 2.5 to 12 ns after each edge, as doc/notes/newton-divergence.md did
+  for the whole circuit.
+
+## Bench
+
+The flash bench now takes the seven comparator currents and VCM from its own kt_bias
+(EN held high), in place of ideal 1 uA sources and a fixed 1.36 V. U2 is driven about VCM.
+The bench prints vcm_v and fails if VCM is under 0.8 V, which would mean kt_bias did not start.
+The rows flash_gain_hot, flash_gain_max_hot, flash_threshold_error_hot and flash_decision_hot
+run the bench at 125 C and 3.0 V with tt and ss devices, the last two over 20 mismatch seeds.
+
+## Results
+
+RESULTS
