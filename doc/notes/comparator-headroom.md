@@ -72,4 +72,27 @@ run the bench at 125 C and 3.0 V with tt and ss devices, the last two over 20 mi
 
 ## Results
 
-RESULTS
+Schematic of kt_bias, kt_ladder and kt_comp, `signoff sim signoff/kaytherm.toml flash --corner C -j 1`,
+with `--at temp=125 --at vdd=3.0 --samples 20` for the hot low-supply rows (seeds 1 to 20):
+
+| run | gain, nominal | threshold error, nominal | threshold error, worst seed | slowest decision | AVDD current |
+|---|---|---|---|---|---|
+| tt | 0.988 to 1.009 | 0.025 bin | not run | 7.3 ns | 20.3 uA |
+| slow | 0.987 to 1.019 | 0.056 bin | not run | 9.6 ns | 14.3 uA |
+| fast | stopped, see below | | | | |
+| tt, 125 C, 3.0 V | 0.988 to 1.008 | 0.025 bin | 0.182 bin | 7.0 ns (seed 4) | 24.1 uA |
+| ss, 125 C, 3.0 V | 0.987 to 1.019 | 0.024 bin | 0.181 bin | 7.3 ns (seed 4) | 21.8 uA |
+| tt, 125 C, 3.0 V, before | 1.081 to 1.090 | 0.271 bin | | 7.2 ns | 23.5 uA |
+
+The last line is the earlier kt_comp in the same bench. Over the seeds the offset of
+comparator 4 lay between -14.9 and 19.2 mV, and the gains of single comparators between 0.86
+and 1.14, the extremes again at j = +-1, where a gain of 1.14 is 0.14 bin off. The AVDD current
+with EN low (powerdown bench, tt) is 0.102 uA against the 2 uA limit. It was 0.043 uA with the
+earlier comparator. The difference was not traced, and the wider tails are the likely source.
+
+The fast run (ff, 3.6 V, 125 C) passed with the bench's earlier breakpoints (gain 0.988 to
+0.998, 6.5 ns) but stops with the 0.5 ns ones, 6.8 ns after an edge, in 'timestep too
+small' with a NaN (named node xbias.enbh, a bystander). With breakpoints 0.25 ns apart the same
+deck ran through, but comparators 1 to 3 then made no decision in the decision-time run, which
+was not analysed. So the stop moves with the step grid and is not cured. Finding the first NaN in PSP103, as doc/notes/newton-divergence.md
+describes, is the next step.
