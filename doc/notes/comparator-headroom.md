@@ -1,0 +1,98 @@
+# Comparator headroom at 125 C and 3.0 V, and a leaner kt_comp
+
+kt_comp is a preamp of two PMOS pairs (U2 and the ladder taps) into resistor-diode loads, a
+clocked latch precharged high, and a hold latch that keeps the decision while the latch is
+precharged. Each of the seven comparators of kt_flash takes its own current from kt_bias on
+IBIAS and splits it into two tails of IBIAS/2.
+
+## Tail headroom
+
+The U2 pair sits at VCM, which kt_bias raises to 1.56 V at 125 C (ss). With AVDD at 3.0 V and the
+pair's VSG of 1.1 V, the U2 tail is left with about 0.3 V. The earlier tails (2 um / 16 um, gm/ID 3.6)
+needed 0.49 V to saturate, so the U2 tail ran in triode, carried 15 to 20 % less than the tap
+tail, and every threshold away from zero grew with it.
+
+We moved the tails to gm/ID 12 (12 um / 2 um), which saturates them at 0.16 V, and widened the
+input pairs from W/L 1/12 to 1/8, which takes about 0.1 V off their VSG. Operating point of comparator 4 in
+the flash bench, at 125 C and 3.0 V:
+
+| devices | VCM | VSD of U2 tail | its VDSAT | U2 tail against tap tail |
+|---|---|---|---|---|
+| tt, before | 1.528 V | 0.327 V | 0.507 V | 0.63 against 0.74 uA |
+| ss, before | 1.561 V | 0.282 V | 0.492 V | 0.53 against 0.67 uA |
+| tt, after | 1.528 V | 0.391 V | 0.158 V | 0.743 against 0.748 uA |
+| ss, after | 1.561 V | 0.326 V | 0.157 V | 0.670 against 0.676 uA |
+
+The ss figure leaves 0.17 V of margin above VDSAT. The price is tail matching, which we
+estimate at 1.5 % for 24 um2 at gm/ID 12 against 0.4 % before. The seed runs below include it.
+
+## Devices
+
+| section | before | after |
+|---|---|---|
+| bias and tails | 4 | 3 (one diode of two tail units) |
+| input pairs, loads, latch | 18 | 18 |
+| set drivers | 4 | 4 |
+| AVDD hold latch and OUTH | 8 | 8 (NOR pair driving OUTH directly) |
+| DVDD hold latch and OUT | 8 | 2 (one DVDD inverter on HB) |
+| total | 42 | 35 |
+
+The flash holds 246 PSP103 devices instead of 295 (the ladder's switch is the one besides the
+comparators). The DVDD inverter works because HB swings the full AVDD, so its gate turns the
+DVDD NMOS fully on and the PMOS fully off, and there is no static current.
+
+## Failures met
+
+- **NAND hold latch.** A first draft took the hold latch straight from OA and OB as two NAND
+  gates, which saved the four set-driver devices. At tt every threshold moved by +19 mV
+  (comparator 4 at 19.2 mV with no mismatch, gains 0.83 to 1.14), and the decision-time run
+  stopped in 'timestep too small'. We take the cause to be the NAND inputs, whose gate
+  capacitance depends on the held state, so OA and OB were loaded unevenly after every
+  decision. The set drivers are back, and a NOR pair on SA and SB holds the decision. The
+  offset went back to the search's quantum (2.1 mV) and the stop went away.
+- **Long tails at fast.** The first gm/ID 12 tails were 24 um / 4 um with a 48 um / 4 um diode.
+  At the fast corner, and at ff with 125 C and 3.0 V, the flash bench stopped in 'timestep
+  too small' with every node NaN, once the latches fired (1.76 us and 0.25 us). The same
+  deck with the old narrow tails ran through, and so did tails of 12 um / 2 um at the same
+  gm/ID, with half the gate width and a quarter of the gate area. We kept the short tails.
+  The device that first returned NaN was not found.
+- **Step across the decision at slow.** With the short tails the slow run stopped in the
+  decision-time transient 9 ns after an edge, on kt_bias's core HBT, where the bench allowed
+  2 ns steps between its breakpoints at 8 and 10 ns. The comparators decide at about 9 ns at
+  slow, and kt_bias is now solved with them. The breakpoints are now 0.5 ns apart from 2.5 to 12 ns after each edge, as doc/notes/newton-divergence.md did
+  for the whole circuit.
+
+## Bench
+
+The flash bench now takes the seven comparator currents and VCM from its own kt_bias
+(EN held high), in place of ideal 1 uA sources and a fixed 1.36 V. U2 is driven about VCM.
+The bench prints vcm_v and fails if VCM is under 0.8 V, which would mean kt_bias did not start.
+The rows flash_gain_hot, flash_gain_max_hot, flash_threshold_error_hot and flash_decision_hot
+run the bench at 125 C and 3.0 V with tt and ss devices, the last two over 20 mismatch seeds.
+
+## Results
+
+Schematic of kt_bias, kt_ladder and kt_comp, `signoff sim signoff/kaytherm.toml flash --corner C -j 1`,
+with `--at temp=125 --at vdd=3.0 --samples 20` for the hot low-supply rows (seeds 1 to 20):
+
+| run | gain, nominal | threshold error, nominal | threshold error, worst seed | slowest decision | AVDD current |
+|---|---|---|---|---|---|
+| tt | 0.988 to 1.009 | 0.025 bin | not run | 7.3 ns | 20.3 uA |
+| slow | 0.987 to 1.019 | 0.056 bin | not run | 9.6 ns | 14.3 uA |
+| fast | stopped, see below | | | | |
+| tt, 125 C, 3.0 V | 0.988 to 1.008 | 0.025 bin | 0.182 bin | 7.0 ns (seed 4) | 24.1 uA |
+| ss, 125 C, 3.0 V | 0.987 to 1.019 | 0.024 bin | 0.181 bin | 7.3 ns (seed 4) | 21.8 uA |
+| tt, 125 C, 3.0 V, before | 1.081 to 1.090 | 0.271 bin | | 7.2 ns | 23.5 uA |
+
+The last line is the earlier kt_comp in the same bench. Over the seeds the offset of
+comparator 4 lay between -14.9 and 19.2 mV, and the gains of single comparators between 0.86
+and 1.14, the extremes again at j = +-1, where a gain of 1.14 is 0.14 bin off. The AVDD current
+with EN low (powerdown bench, tt) is 0.102 uA against the 2 uA limit. It was 0.043 uA with the
+earlier comparator. The difference was not traced, and the wider tails are the likely source.
+
+The fast run (ff, 3.6 V, 125 C) passed with the bench's earlier breakpoints (gain 0.988 to
+0.998, 6.5 ns) but stops with the 0.5 ns ones, 6.8 ns after an edge, in 'timestep too
+small' with a NaN (named node xbias.enbh, a bystander). With breakpoints 0.25 ns apart the same
+deck ran through, but comparators 1 to 3 then made no decision in the decision-time run, which
+was not analysed. So the stop moves with the step grid and is not cured. Finding the first NaN in PSP103, as doc/notes/newton-divergence.md
+describes, is the next step.
