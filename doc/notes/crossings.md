@@ -72,6 +72,19 @@ table.
 | phases | nodvdd_ua | phases_nodvdd_current, no limit | 0.00005 | 0.024 | 0.00005 | 0.030 |
 | phases | nodvdd_high_v | phases_nodvdd_high, at most 0.3 V | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
 
+The phases rows above are those of the 297-device kt_phases. The 147-device cell
+(doc/notes/phases-stages.md) ran the phases bench again with
+`signoff sim tools/crossings.toml phases --corner C`, from the schematic with nominal devices,
+and met every row. slow_cold gave the same figures as slow in signoff/kaytherm.toml.
+
+| phases bench, 147 devices | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| nonoverlap_min_ns | 16.02 | 12.58 | 11.38 | 17.59 |
+| nonoverlap_max_ns | 16.97 | 13.56 | 12.25 | 18.50 |
+| run_p2_v | 0.0002 | 0.0007 | 0.0003 | 0.0013 |
+| nodvdd_high_v | 0.00001 | 0.00001 | 0.00001 | 0.00001 |
+| nodvdd_ua | 0.0001 | 0.014 | 0.0001 | 0.017 |
+
 The flash bench ran at the crossings after kt_comp was resized (doc/notes/comparator-offset.md),
 with `signoff sim tools/crossings.toml flash --corner slow_cold,fast_hot_low,ss_bcs,ff_wcs -j 1`,
 nominal devices, schematic.
