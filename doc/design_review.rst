@@ -277,9 +277,10 @@ kt_sc1 was read net by net, and the whole-circuit deck was profiled at tt.
      - high
      - Headroom for the U2 pair at 3.0 V and VCM's highest level. The flash bench takes
        its currents from kt_bias and its common mode from VCM.
-     - Own rows flash_gain, flash_gain_max, flash_threshold_error and flash_decision,
-       also at 125 C and 3.0 V with 20 seeds; tt and ss at 125 C and 3.0 V in
-       ``tools/crossings.toml``.
+     - Own rows flash_gain, flash_gain_max, flash_threshold_error and flash_decision, and
+       their copies flash_gain_hot, flash_gain_max_hot, flash_threshold_error_hot and
+       flash_decision_hot at tt and ss, 125 C and 3.0 V, with 20 seeds; tt_hot_low and
+       ss_hot_low in ``tools/crossings.toml``.
    * - 29
      - On a rising AVDD with EN high, bias_ok rises at 0.88 to 1.57 V and the first
        integration starts at 1.60 V at tt, so the first READY stands over a code taken
