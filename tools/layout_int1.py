@@ -455,7 +455,7 @@ TAB = 0.6         # metal 5 tab from a bottom plate to its line
 ACTIVE = 1.13     # switch active width, strips at 0.15 and 0.98
 SLOT = 4.4        # switch pitch
 GATE = 1.2        # gate column beyond a drain or source strip
-TRACK = 0.6       # channel track pitch
+TRACK = 0.6       # metal 2 level pitch
 TOP_WIDTH = 2.2   # top metal 2 wires and top metal 1 islands
 
 Y_CLOCK = 0.6
@@ -478,7 +478,7 @@ LANES = {1: ["VSS", "I", "VSS", "A", "VSS", "U", "VSS"],
 # Each entry is the slot's x in its half's own frame and the switch there, NMOS first, then
 # the PMOS of the same gate. Half B, the right CMFB side and the right side of the chopper
 # take the same slots mirrored. The skipped slots (9.8, 23.0, 27.4 and 40.6 in a half's frame,
-# -22.6 in the chopper's) are where lane lines and cap drops come down to the channel.
+# -22.6 in the chopper's) are where lane lines and cap drops come down to their levels.
 HALF = {"A": [(1.0, ("xmp3", "xmp4")), (5.4, ("xrsa1", "xrsa2")), (14.2, ("xsra3", "xsra4")),
               (18.6, ("xsra1", "xsra2")), (31.8, ("xsaa1",)), (36.2, ("xsaa2",)),
               (45.0, ("xsua1",)), (49.4, ("xsua2",))],
@@ -540,52 +540,42 @@ class Frame:
     vwire = Layout.vwire
 
 
-class Channel:
-    """Metal 2 tracks, bottom first. An entry is a net, VSS for a shield, or two nets that
-    share a track, the first under half A and the second under half B. Nets landed as VSS
-    reach the top shield."""
+# WIRING
+# Every wire follows from the slot lists and the array's column plan. A net has one metal 2
+# level above the switches (below them for a gate net). Each switch terminal rises to it on
+# its own metal 3 column, and each lane line and plate comes down to it on metal 4, so the
+# wire runs only between the outermost of its own columns. Nets of the two halves that never
+# meet (laa and lab, and so on) take the same level, each under its own array.
+def levels(entries, y0):
+    """net: y of its level, and the y of the VSS levels, bottom first."""
+    y, shields = {}, []
+    for k, entry in enumerate(entries):
+        if entry == "VSS":
+            shields.append(y0 + TRACK * k)
+            continue
+        for net in entry if isinstance(entry, tuple) else (entry,):
+            y[net] = y0 + TRACK * k
+    return y, shields
 
-    def __init__(self, layout, entries, y0):
-        self.L = layout
-        self.y = {}
-        self.shields = []
-        for k, entry in enumerate(entries):
-            y = y0 + TRACK * k
-            for net in entry if isinstance(entry, tuple) else (entry,):
-                self.y[net] = y
-            if entry == "VSS":
-                self.shields.append(y)
-        self.reach = {net: [] for net in self.y}
 
-    def track(self, net, low=False):
-        """A net's track; VSS lands on the top shield, or on the bottom one from below."""
-        return self.shields[0] if net == "VSS" and low else self.y[net]
+def rise(L, x, y, yt):
+    """Metal 3 from a switch terminal up or down to a level."""
+    L.vwire(METAL3, x, y, yt)
+    L.via2(x, yt)
 
-    def land(self, net, x, y, layer):
-        """Metal 3 from (x, y) to the track, or metal 4 with a via3 at the track."""
-        yt = self.track(net, low=layer == METAL3 and net == "VSS" and y < self.shields[0])
-        if layer == METAL4:
-            self.L.vwire(METAL4, x, y, yt)
-            self.L.via3(x, yt)
-            self.L.box(METAL3, x - PAD / 2, yt - 0.3, x + PAD / 2, yt + 0.3)   # M3.d area
-        else:
-            self.L.vwire(METAL3, x, y, yt)
-        self.L.via2(x, yt)
-        self.reach[net].append(x)
 
-    def draw(self, x0, x1, ports):
-        for yt in self.shields:
-            self.L.hwire(METAL2, x0, x1, yt)
-        for net, yt in self.y.items():
-            if net == "VSS":
-                continue
-            xs = self.reach[net] or [x0]
-            start = min(xs)
-            self.L.hwire(METAL2, start, max(xs + [start + 1.0]), yt)
-            if net in ports:
-                self.L.label(METAL2, net, start + 0.2, yt)
-        if self.shields:
-            self.L.label(METAL2, "VSS", x0 + 0.2, self.shields[0])
+def fall(L, x, y, yt):
+    """Metal 4 from a lane line or a plate down to a level."""
+    L.vwire(METAL4, x, y, yt)
+    L.via3(x, yt)
+    L.box(METAL3, x - PAD / 2, yt - 0.3, x + PAD / 2, yt + 0.3)   # M3.d area
+    L.via2(x, yt)
+
+
+def run(L, net, xs, yt, ports):
+    L.hwire(METAL2, min(xs), max(xs + [min(xs) + 1.0]), yt)
+    if net in ports:
+        L.label(METAL2, net, min(xs) + 0.2, yt)
 
 
 def top_drop(L, x, y):
@@ -626,9 +616,9 @@ def dummy(L, x, y, side):
     top_via(L, ix, iy)
 
 
-def array(F, channel, y0, nets):
+def array(F, y0, nets):
     """One half in F: the 6 by 4 core in a ring of dummies, left column at x = 0, bottom row
-    at y0. Returns the x of every line and drop that lands on the channel."""
+    at y0. Returns the net, x and lower end of every lane line and plate drop."""
     half = TOP_WIDTH / 2
     xs = [PX * c for c in range(6)]
     ys = [y0 + PY * r for r in range(8)]
@@ -695,15 +685,14 @@ def array(F, channel, y0, nets):
             top_via(F, xs[c] + CENTRE, ys[rr + 1] + CENTRE + 2.5)
             F.cap(UNIT, xs[c], ys[rr + 1])
 
-    # LINES DOWN TO THE CHANNEL
+    # LINES DOWN TO THEIR LEVELS
     # Every VSS line runs the full height, so it also shields the lines beside it.
-    landed = []
+    drops = []
     y_full = ys[7] + CENTRE - 1.8
     for (lane, kind), xl in lines.items():
         for x in xl:
             top = max(tops.get(x, y_full), y_full) if kind == "VSS" else tops[x]
-            channel.land(nets[kind], F.x(x), top, METAL4)
-            landed.append(F.x(x))
+            drops.append((nets[kind], F.x(x), top))
 
     # RIGHT PLATE AND SUMMING NODE ON TOP METAL 2
     # Each joiner runs down past the ring to a stack onto metal 4 below the array. Every row
@@ -718,12 +707,11 @@ def array(F, channel, y0, nets):
             F.box(TOPMETAL2, min(xj, ends[0]) - half, y - half, max(xj, ends[1]) + half, y + half)
         F.box(TOPMETAL2, xj - half, y_drop - half, xj + half, max(y_rows) + half)
         top_drop(F, xj, y_drop)
-        channel.land(nets[net], F.x(xj), y_drop, METAL4)
-        landed.append(F.x(xj))
-    return landed
+        drops.append((nets[net], F.x(xj), y_drop))
+    return drops
 
 
-def cmfb_cap(F, channel, x, y, side, top, bottom):
+def cmfb_cap(F, x, y, side, top, bottom):
     """A lone cap: its top plate through an island on its right, its bottom plate below it."""
     F.cap(side, x, y)
     half = TOP_WIDTH / 2
@@ -732,16 +720,16 @@ def cmfb_cap(F, channel, x, y, side, top, bottom):
     top_via(F, cx, cy)
     F.box(TOPMETAL2, cx - half, cy - half, ix + half, cy + half)
     top_drop(F, ix, cy)
-    channel.land(top, F.x(ix), cy, METAL4)
     F.via4(cx, cy)
-    channel.land(bottom, F.x(cx), cy, METAL4)
-    return [F.x(ix), F.x(cx)]
+    return [(top, F.x(ix), cy), (bottom, F.x(cx), cy)]
 
 
-def slot(L, F, x, names, devices, channel, clocks):
+def slot(L, F, x, names, devices):
     """A switch at x in F: the NMOS in the lower row and its PMOS right above it. Both
     straps sit below their devices. The NMOS gate falls on the right, the PMOS gate on the
-    left past the NMOS, and drain and source rise through both to the channel."""
+    left past the NMOS, and drain and source rise through both. Returns the net, x and y of
+    the drain and source columns and of each gate column."""
+    terminals, gates = [], []
     for row, name in enumerate(names):
         model, drain, gate, source, w = devices.pop(name)
         assert model == ("sg13_hv_nmos", "sg13_hv_pmos")[row], name
@@ -749,17 +737,17 @@ def slot(L, F, x, names, devices, channel, clocks):
         x_gate = F.x(x + 0.98 + GATE if row == 0 else x + 0.15 - GATE)
         y_gate = L.gate_strap([d], -1, metal_from=min(d.x0, x_gate - 0.15), metal_to=max(d.x1, x_gate + 0.15))
         y_sd = d.y1 - 0.145
-        terminals = [(F.x(x + 0.15), y_sd, drain), (F.x(x + 0.98), y_sd, source), (x_gate, y_gate, gate)]
-        for k, (xt, yt, net) in enumerate(terminals):
+        for k, (xt, yt, net) in enumerate([(F.x(x + 0.15), y_sd, drain), (F.x(x + 0.98), y_sd, source),
+                                           (x_gate, y_gate, gate)]):
             assert k == 2 or min(abs(xt - s) for s in d.strips) < 1e-6, name
             L.via1(xt, yt)
             L.via2(xt, yt)
             L.box(METAL2, xt - PAD / 2, yt - 0.3, xt + PAD / 2, yt + 0.3)   # M2.d area
             if k == 2:
-                clocks.land(net, xt, yt, METAL3)
+                gates.append((net, xt, yt))
             elif row == 0:
-                channel.land(net, xt, yt, METAL3)
-    return [channel.track(t[2], low=True) for t in terminals[:2]]
+                terminals.append((net, xt, yt))
+    return terminals, gates
 
 
 def draw_sc1(L, netlist):
@@ -767,19 +755,21 @@ def draw_sc1(L, netlist):
     ports = ("AVDD VSS VBE1 VBE8 VCM OTAP OTAN OTAOP OTAON OUTP OUTN CMFB VCMB P1 P1B P2 P2B "
              "P1D P1DB P2D P2DB SA SB SC SD RSTH RSTHB PREH PREHB CS CSB CX CXB").split()
 
-    # Clocks run below the switches and everything else above them, so no clock column
-    # runs beside an analog one. The lower tracks carry the nets that only switches reach,
-    # the upper ones the nets that also come down from the caps. VSS lies between every
-    # two nets.
-    clock_tracks = ("P1D P1DB P2D P2DB CXB CX CSB CS PREHB PREH RSTHB RSTH SD SC SB SA "
-                    "P2B P2 P1B P1").split()
+    # Gate nets have their levels below the switches and everything else above them, so no
+    # gate column runs beside an analog one. The lower analog levels carry the nets that only
+    # switches reach, the upper ones follow the bottom-plate lanes and the plates. VSS lies
+    # between every two nets.
+    gate_levels, _ = levels(("P1D P1DB P2D P2DB CXB CX CSB CS PREHB PREH RSTHB RSTH SD SC SB SA "
+                             "P2B P2 P1B P1").split(), Y_CLOCK)
     nets = ["OTAP", "OTAN", "OTAOP", "OTAON", "VBE1", "VBE8", "VCM", "VCMB", ("crpa", "crna"), "CMFB",
             ("crpb", "crnb"), "sump", "sumn", ("ra", "rb"), ("OUTP", "OUTN"), ("lua", "lub"), ("laa", "lab")]
-    tracks = ["VSS"]
+    entries = ["VSS"]
     for net in nets:
-        tracks += [net, "VSS"]
-    clocks = Channel(L, clock_tracks, Y_CLOCK)
-    channel = Channel(L, tracks, Y_CHANNEL)
+        entries += [net, "VSS"]
+    level, shields = levels(entries, Y_CHANNEL)
+
+    # Switch terminals on VSS reach the lowest shield, lane lines on VSS the highest.
+    level["VSS"] = shields[0]
 
     # FRAMES
     # Half A has its array from x = 0 in its own frame, its CMFB caps and their switches to
@@ -787,14 +777,14 @@ def draw_sc1(L, netlist):
     origin = 50.0
     centre = origin + 5 * PX + UNIT + 10.0
     frames = {"A": Frame(L, origin, False), "B": Frame(L, 2 * centre - origin, True)}
-    y_array = channel.shields[-1] + 10.0
+    y_array = shields[-1] + 10.0
 
     # CAPS
-    landed = []
+    drops = []
     for half, F in frames.items():
-        landed += array(F, channel, y_array, NETS[half])
-        landed += cmfb_cap(F, channel, -33.5, y_array, 5.72, NETS[half]["ct"], NETS[half]["cb"])
-        landed += cmfb_cap(F, channel, -22.5, y_array, 8.06, NETS[half]["rt"], NETS[half]["rb"])
+        drops += array(F, y_array, NETS[half])
+        drops += cmfb_cap(F, -33.5, y_array, 5.72, NETS[half]["ct"], NETS[half]["cb"])
+        drops += cmfb_cap(F, -22.5, y_array, 8.06, NETS[half]["rt"], NETS[half]["rb"])
 
     # SWITCHES
     groups = []
@@ -805,7 +795,7 @@ def draw_sc1(L, netlist):
     groups.append((middle["A"], [CHOPPER_CENTRE] + CHOPPER["A"]))
     # Half B's side lists the centre slot again, unplaced, for the grounded column beside it.
     groups.append((middle["B"], [(CHOPPER_CENTRE[0], None)] + CHOPPER["B"]))
-    columns = []
+    columns, terminals, gates = [], [], []
     for F, placed in groups:
         xs = [x for x, _ in placed]
         reach = []
@@ -813,19 +803,22 @@ def draw_sc1(L, netlist):
             if pair is None:
                 reach.append([])
                 continue
-            reach.append(slot(L, F, x, pair, devices, channel, clocks))
+            pins, gate_pins = slot(L, F, x, pair, devices)
+            terminals += pins
+            gates += gate_pins
+            reach.append([level[net] for net, _, _ in pins])
             columns += [F.x(x + 0.15 - GATE), F.x(x + 0.98 + GATE)]
 
         # A grounded metal 3 column between neighbouring switches, up to the shield above
-        # their highest track, keeps their analog columns apart.
+        # their highest level, keeps their analog columns apart.
         order = sorted(range(len(xs)), key=lambda k: xs[k])
         for a, b in zip(order, order[1:]):
             if abs(xs[b] - xs[a] - SLOT) > 1e-6:
                 continue
             x = F.x(xs[a] + ACTIVE / 2 + SLOT / 2)
-            top = min(y for y in channel.shields if y > max(reach[a] + reach[b]))
+            top = min(y for y in shields if y > max(reach[a] + reach[b]))
             L.vwire(METAL3, x, Y_PMOS - 0.2, top)
-            for yt in channel.shields:
+            for yt in shields:
                 if yt <= top:
                     L.via2(x, yt)
     if devices:
@@ -849,13 +842,34 @@ def draw_sc1(L, netlist):
     L.label(METAL2, "AVDD", left + 1.1, Y_RAIL_P)
 
     # VSS columns at both ends join the shields to the substrate rail.
-    for x in (left - 0.9, right + 0.9):
+    x0, x1 = left - 0.9, right + 0.9
+    for x in (x0, x1):
         L.via2(x, Y_RAIL_N)
-        L.vwire(METAL3, x, Y_RAIL_N, channel.shields[-1])
-        for yt in channel.shields:
+        L.vwire(METAL3, x, Y_RAIL_N, shields[-1])
+        for yt in shields:
             L.via2(x, yt)
-    channel.draw(left - 0.9, right + 0.9, ports)
-    clocks.draw(left - 0.9, right + 0.9, ports)
+
+    # WIRES
+    reach = {}
+    for net, x, y in terminals:
+        rise(L, x, y, level[net])
+        reach.setdefault(net, []).append(x)
+    for net, x, y in drops:
+        fall(L, x, y, shields[-1] if net == "VSS" else level[net])
+        reach.setdefault(net, []).append(x)
+    for yt in shields:
+        L.hwire(METAL2, x0, x1, yt)
+    L.label(METAL2, "VSS", x0 + 0.2, shields[0])
+    for net, yt in level.items():
+        if net != "VSS":
+            run(L, net, reach.get(net, [x0]), yt, ports)
+
+    # GATE WIRES
+    for net, x, y in gates:
+        rise(L, x, y, gate_levels[net])
+        reach.setdefault(net, []).append(x)
+    for net, yt in gate_levels.items():
+        run(L, net, reach.get(net, [x0]), yt, ports)
 
 
 # PICTURE
