@@ -458,12 +458,12 @@ GATE = 1.2        # gate column beyond a drain or source strip
 TRACK = 0.6       # metal 2 level pitch
 TOP_WIDTH = 2.2   # top metal 2 wires and top metal 1 islands
 
-Y_CLOCK = 0.6
+Y_GATES = 0.6
 Y_RAIL_N = 13.4
 Y_NMOS = 15.4
 Y_PMOS = 19.4
 Y_RAIL_P = 25.0
-Y_CHANNEL = 26.8
+Y_LEVELS = 26.8
 
 # Core of one half, top row first. A is alpha Cu (14), U is Cu (2), I is Cint1 (8). The
 # rows of A and U share the right plate and the rows of I the summing node.
@@ -492,12 +492,22 @@ CMFB_SIDE = {"A": [(-37.4, ("xm1", "xm2")), (-41.8, ("xm3", "xm4")), (-46.2, ("x
 # The chopper, from its centre outward, in the frame of the centre between the halves. The
 # summing nodes read sump sumn sumn sump, so each has its two switches at equal distances
 # from the centre. The OTA outputs read OTAOP OTAON OTAOP OTAON instead, so that their
-# tracks have the same length: in the mirrored order OTAOP took 5.7 fF more to ground.
+# wires have the same length: in the mirrored order OTAOP took 5.7 fF more to ground.
 CHOPPER_CENTRE = (-ACTIVE / 2, ("xmp1", "xmp2"))
 CHOPPER = {"A": [(-9.365, ("xcxn",)), (-13.765, ("xcip",)), (-18.165, ("xcxon1", "xcxon2")),
                  (-26.965, ("xcop1", "xcop2"))],
            "B": [(-9.365, ("xcin",)), (-13.765, ("xcxp",)), (-18.165, ("xcxop1", "xcxop2")),
                  (-26.965, ("xcon1", "xcon2"))]}
+
+# METAL 2 LEVELS, BOTTOM FIRST
+# Gate nets lie below the switches and everything else above them, so no gate column runs
+# beside an analog one. The lower analog levels carry the nets that only switches reach, the
+# upper ones the nets that also come down from the plates. A pair is a net of half A and its
+# counterpart of half B, each under its own array. VSS lies between every two analog levels.
+GATE_LEVELS = ("P1D P1DB P2D P2DB CXB CX CSB CS PREHB PREH RSTHB RSTH SD SC SB SA "
+               "P2B P2 P1B P1").split()
+LEVELS = ["OTAP", "OTAN", "OTAOP", "OTAON", "VBE1", "VBE8", "VCM", "VCMB", ("crpa", "crna"), "CMFB",
+          ("crpb", "crnb"), "sump", "sumn", ("ra", "rb"), ("OUTP", "OUTN"), ("lua", "lub"), ("laa", "lab")]
 
 NETS = {"A": {"A": "laa", "U": "lua", "I": "OUTP", "R": "ra", "S": "sumn", "VSS": "VSS",
               "ct": "CMFB", "cb": "OUTP", "rt": "crpb", "rb": "crpa"},
@@ -541,11 +551,9 @@ class Frame:
 
 
 # WIRING
-# Every wire follows from the slot lists and the array's column plan. A net has one metal 2
-# level above the switches (below them for a gate net). Each switch terminal rises to it on
-# its own metal 3 column, and each lane line and plate comes down to it on metal 4, so the
-# wire runs only between the outermost of its own columns. Nets of the two halves that never
-# meet (laa and lab, and so on) take the same level, each under its own array.
+# Each switch terminal rises to its net's level on its own metal 3 column, and each lane line
+# and plate comes down to it on metal 4, so a net's wire runs only between the outermost of
+# its own columns.
 def levels(entries, y0):
     """net: y of its level, and the y of the VSS levels, bottom first."""
     y, shields = {}, []
@@ -755,18 +763,8 @@ def draw_sc1(L, netlist):
     ports = ("AVDD VSS VBE1 VBE8 VCM OTAP OTAN OTAOP OTAON OUTP OUTN CMFB VCMB P1 P1B P2 P2B "
              "P1D P1DB P2D P2DB SA SB SC SD RSTH RSTHB PREH PREHB CS CSB CX CXB").split()
 
-    # Gate nets have their levels below the switches and everything else above them, so no
-    # gate column runs beside an analog one. The lower analog levels carry the nets that only
-    # switches reach, the upper ones follow the bottom-plate lanes and the plates. VSS lies
-    # between every two nets.
-    gate_levels, _ = levels(("P1D P1DB P2D P2DB CXB CX CSB CS PREHB PREH RSTHB RSTH SD SC SB SA "
-                             "P2B P2 P1B P1").split(), Y_CLOCK)
-    nets = ["OTAP", "OTAN", "OTAOP", "OTAON", "VBE1", "VBE8", "VCM", "VCMB", ("crpa", "crna"), "CMFB",
-            ("crpb", "crnb"), "sump", "sumn", ("ra", "rb"), ("OUTP", "OUTN"), ("lua", "lub"), ("laa", "lab")]
-    entries = ["VSS"]
-    for net in nets:
-        entries += [net, "VSS"]
-    level, shields = levels(entries, Y_CHANNEL)
+    gate_levels, _ = levels(GATE_LEVELS, Y_GATES)
+    level, shields = levels(["VSS"] + [e for net in LEVELS for e in (net, "VSS")], Y_LEVELS)
 
     # Switch terminals on VSS reach the lowest shield, lane lines on VSS the highest.
     level["VSS"] = shields[0]

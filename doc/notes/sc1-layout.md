@@ -15,10 +15,10 @@ build/gds/kt_sc1.gds --png doc/img/kt_sc1_layout.png` redraws the picture. The c
 
 | band, bottom to top | contents |
 |---|---|
-| clock channel | 20 metal 2 tracks at 0.6 um, one for each gate net and each unused port |
+| gate levels | 20 metal 2 levels at 0.6 um, one for each gate net and each unused port |
 | rails | VSS on a substrate tap under the NMOS switches, AVDD on an n-well tap above the PMOS switches |
 | switches | 33 slots of 4.4 um, each with an NMOS and, for a transmission gate, its PMOS right above it |
-| analog channel | 35 metal 2 tracks at 0.6 um: 17 net tracks with a VSS shield between every two |
+| analog levels | 35 metal 2 levels at 0.6 um: 17 net levels with VSS between every two |
 | arrays | half A on the left, half B its mirror image on the right, each 8 by 6 units with its dummy ring |
 | CMFB caps | each half's xcc and xcr on its outer side, beside its array |
 
@@ -34,11 +34,29 @@ half A's about the centre line between the halves:
 
 The chopper's input switches read sump, sumn, sumn, sump across the centre, so each
 summing node has its two switches at equal distances from the centre line. The output gates
-read OTAOP, OTAON, OTAOP, OTAON, so the tracks of the two OTA outputs have the same length. Each switch's gate falls on its own metal 3 column to the clock channel, and
-its drain and source rise on their own columns to the analog channel, so no clock column
-runs beside an analog one. A grounded metal 3 column rises between every two neighbouring
-slots. The nets of the two halves that never meet (laa and lab, ra and rb, OUTP and OUTN,
-and so on) share one track, each under its own half.
+read OTAOP, OTAON, OTAOP, OTAON, so the wires of the two OTA outputs have the same length.
+
+## Wiring
+
+Every wire follows from the slot lists and the arrays' column plan, and the script has no
+router. Each net has one metal 2 level. A switch's gate falls on its own metal 3 column to
+its gate net's level below the switches, and its drain and source rise on their own metal 3
+columns to their nets' levels above them, so no gate column runs beside an analog one. Each
+bottom-plate line, each plate joiner and each CMFB cap plate comes straight down on metal 4
+to its net's level. A net's metal 2 wire runs only between the outermost of its own columns,
+so the nets of the two halves that never meet (laa and lab, ra and rb, OUTP and OUTN, and so
+on) take the same level, each under its own array.
+
+| analog levels, bottom first | nets |
+|---|---|
+| 1 to 8 | OTAP, OTAN, OTAOP, OTAON, VBE1, VBE8, VCM, VCMB, which only switches reach |
+| 9 to 11 | crpa, CMFB, crpb (crna, CMFB, crnb under half B) |
+| 12 to 17 | sump, sumn, ra, OUTP, lua, laa (rb, OUTN, lub, lab under half B) |
+
+VSS lies between every two levels and runs the full width, joined to the substrate rail by
+a metal 3 column at each end. Switch terminals on VSS reach the lowest VSS level and the
+VSS lane lines the highest. A grounded metal 3 column rises between every two neighbouring
+slots.
 
 ## Cap arrays
 
