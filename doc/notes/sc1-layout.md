@@ -135,9 +135,9 @@ kt_sc1 and kt_ota1 extracted and kt_bias and kt_phases schematics:
 
 | corner | residual_c (C) | static_c (C) |
 |---|---|---|
-| tt | -0.0037 | -0.0017 |
-| slow | -0.0039 | -0.0029 |
-| fast | -0.0040 | -0.0010 |
+| tt | -0.0028 | -0.0041 |
+| slow | -0.0027 | -0.0040 |
+| fast | -0.0033 | -0.0043 |
 
 With the earlier floorplan the same bench read -0.001 and 0.009 C at tt.
 
@@ -146,22 +146,22 @@ With the earlier floorplan the same bench read -0.001 and 0.009 C at tt.
 - The first DRC run reported 162 M2.d and 32 M3.d errors (minimum area 0.144 um2). A via
   stack alone left a 0.29 um square of metal 2 at each switch terminal and of metal 3 at
   each metal 4 landing. Those pads are now 0.29 by 0.6 um.
-- With the channel tracks in port order, the summing nodes coupled into the other half's
+- With the analog levels in port order, the summing nodes coupled into the other half's
   nets (sumn 18.7 fF to lab, sump 20.1 fF to crpa), and CMFB, beside OUTN, had 33 fF to it.
-  VSS shields between every two tracks removed them.
-- With the gate tracks in the analog channel, the five-cycle offset bench read residual_c
+  VSS between every two levels removed them.
+- With the gate nets among the analog levels, the five-cycle offset bench read residual_c
   = 0.24 C and static_c = 0.12 C, against -0.017 and 0.010 C without them. Every gate
   column ran beside its own switch's drain and source columns, and the gate nets coupled
   about 130 fF into the analog nets, unevenly between the halves. The gate nets now have
-  their own channel on the other side of the switches.
+  their own levels on the other side of the switches.
 - The dummies first had their plates shorted to each other but to nothing else: 461 fF of
   floating metal, coupled 7.4 fF into each summing node. Both plates are now on VSS.
 - With the row strips stopped at the last core unit's centre, the units of the end columns
   (all alpha Cu) saw less of their own bottom plate's line than the Cu units. The strips
   now run on to the dummies at both ends.
 - With the chopper's output gates in the mirrored order OTAOP, OTAON, OTAON, OTAOP, the
-  OTAOP track was 17.6 um longer than OTAON's and carried 5.7 fF more to ground (22.6
-  against 17.2 fF). The order OTAOP, OTAON, OTAOP, OTAON gives them equal tracks.
+  OTAOP wire was 17.6 um longer than OTAON's and carried 5.7 fF more to ground (22.6
+  against 17.2 fF). The order OTAOP, OTAON, OTAOP, OTAON gives them equal wires.
 - With the extracted kt_sc1 in benches/ota1.sp, the operating point failed at tt and
   slow. Gmin and source stepping never converge on this loop, with the schematic kt_sc1 or
   with ideal bias sources too, and the transient operating point that follows, with the
