@@ -59,7 +59,7 @@ OTAP and OTAN and the OTA's inputs, biased by kt_bias.
 
 | corner | IBO1 (uA) | VCM (V) | DC gain (dB) | phase margin (deg) |
 |---|---|---|---|---|
-| tt | 5.73 | 1.366 | 74.2 | 96.6 |
+| tt | 5.73 | 1.366 | 74.2 | 96.8 |
 | slow | 3.96 | 1.271 | 73.9 | 96.7 |
 | fast | 8.57 | 1.519 | 73.8 | 97.2 |
 
