@@ -90,9 +90,42 @@ and 1.14, the extremes again at j = +-1, where a gain of 1.14 is 0.14 bin off. T
 with EN low (powerdown bench, tt) is 0.102 uA against the 2 uA limit. It was 0.043 uA with the
 earlier comparator. The difference was not traced, and the wider tails are the likely source.
 
-The fast run (ff, 3.6 V, 125 C) passed with the bench's earlier breakpoints (gain 0.988 to
-0.998, 6.5 ns) but stops with the 0.5 ns ones, 6.8 ns after an edge, in 'timestep too
-small' with a NaN (named node xbias.enbh, a bystander). With breakpoints 0.25 ns apart the same
-deck ran through, but comparators 1 to 3 then made no decision in the decision-time run, which
-was not analysed. So the stop moves with the step grid and is not cured. Finding the first NaN in PSP103, as doc/notes/newton-divergence.md
-describes, is the next step.
+## Stop at the fast corner
+
+At the fast corner (ff, 3.6 V, 125 C) the bench with nominal devices stops in the threshold
+search, 6.77 ns after the third clock of the fourth round, in 'timestep too small'. Seeds 1
+to 20 at fast ran through, with a worst threshold error of 0.152 bin and a slowest decision of
+7.24 ns (seed 4). The comparators are not at fault. In the nominal run every
+comparator resets to AVDD on OA, OB, DA and DB before each edge, the tails keep more than 1 V
+across them, and the latches resolve 5 mV of overdrive in 5.9 to 6.6 ns. The stop falls on
+the snap of comparator 3's hold latch (SB at 1.76 V, HB leaving AVDD).
+
+With floating-point traps armed shortly before the stop, the first invalid operation is a
+log() of -3.05 inside PSP103, on the first Newton try after the last accepted point. The
+instance, read off the stack with moderate confidence, is xm24 of comparator 4, which is idle
+at that edge. Its source PH sat at 0.96 V. While a hold latch keeps OUTH low (SA low, HB
+high), xm25 is off and xm24 passes OUTH's 0 V only down to its threshold, so PH is left in
+subthreshold with next to no conductance. PHB is left the same way (1.74 V in comparator 1)
+while OUTH is high. Such a node is harmless in silicon. In a Newton iterate it can be thrown
+far away by a snap anywhere else in the circuit, and PSP103 has no voltage limiting, which is
+the chain of doc/notes/newton-divergence.md.
+
+With breakpoints 0.25 ns apart the search ran through, and the missing decisions of
+comparators 1 to 3 came from the bench. CKF stayed high from the tenth clock of the
+decision-time run on, because the longer clock list was not applied past that point, so
+these comparators were never clocked again. Where the list was cut was not traced.
+
+A fix that keeps every size and port swaps the gates of each PMOS stack. xm25 and xm29, on
+AVDD, then take SA and SB, which are low whenever the latch holds, so PH and PHB are tied to
+AVDD for as long as a decision is held. A middle node then floats only while SA or SB is high.
+Nominal runs of the flash bench with the swap, 0.5 ns breakpoints unchanged:
+
+| run | gain | threshold error | slowest decision | AVDD current |
+|---|---|---|---|---|
+| tt | 0.988 to 1.009 | 0.025 bin | 7.4 ns | 20.5 uA |
+| slow | 0.987 to 1.019 | 0.056 bin | 9.7 ns | 14.5 uA |
+| fast | 0.988 to 0.998 | 0.016 bin | 6.6 ns | 29.8 uA |
+| tt, 125 C, 3.0 V | 0.988 to 1.008 | 0.025 bin | 6.2 ns | 24.3 uA |
+
+These match the runs without the swap. The swap is not in kt_comp yet because the 20-seed
+rows have not been rerun with it.
