@@ -118,7 +118,8 @@ these comparators were never clocked again. Where the list was cut was not trace
 A fix that keeps every size and port swaps the gates of each PMOS stack. xm25 and xm29, on
 AVDD, then take SA and SB, which are low whenever the latch holds, so PH and PHB are tied to
 AVDD for as long as a decision is held. A middle node then floats only while SA or SB is high.
-Nominal runs of the flash bench with the swap, 0.5 ns breakpoints unchanged:
+Nominal runs of the flash bench with the swap (`signoff sim` with `--samples 0`, schematic),
+0.5 ns breakpoints unchanged:
 
 | run | gain | threshold error | slowest decision | AVDD current |
 |---|---|---|---|---|
@@ -126,6 +127,7 @@ Nominal runs of the flash bench with the swap, 0.5 ns breakpoints unchanged:
 | slow | 0.987 to 1.019 | 0.056 bin | 9.7 ns | 14.5 uA |
 | fast | 0.988 to 0.998 | 0.016 bin | 6.6 ns | 29.8 uA |
 | tt, 125 C, 3.0 V | 0.988 to 1.008 | 0.025 bin | 6.2 ns | 24.3 uA |
+| ss, 125 C, 3.0 V | 0.987 to 1.019 | 0.024 bin | 6.6 ns | 21.8 uA |
 
 These match the runs without the swap. The swap is not in kt_comp yet because the 20-seed
 rows have not been rerun with it.
