@@ -57,12 +57,14 @@ xm21 SB OB AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u p
 * While precharged, SA and SB are both low and the pair holds the last decision.
 xm22 OUTH SA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; OUTH drives the DAC select gates of the loop
 xm23 OUTH HB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; matched to xm22
-xm24 OUTH SA PH AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; two in series, 2 um of pull-up
-xm25 PH HB AVDD AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; matched to xm24
+xm24 OUTH HB PH AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; two in series, 2 um of pull-up
+* SA and SB gate the supply side, so PH and PHB sit at AVDD while a decision is held. With
+* the hold gates there instead, PH floated in subthreshold and stopped the fast corner.
+xm25 PH SA AVDD AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; matched to xm24
 xm26 HB SB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; matched to xm22, so SA and SB carry the same load
 xm27 HB OUTH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; matched to xm22
-xm28 HB SB PHB AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; matched to xm24
-xm29 PHB OUTH AVDD AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; matched to xm24
+xm28 HB OUTH PHB AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; matched to xm24
+xm29 PHB SB AVDD AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; matched to xm24
 
 * DVDD OUTPUT
 * HB swings the full AVDD, so an inverter on DVDD shifts the level down with no static current.

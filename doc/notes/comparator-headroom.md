@@ -129,5 +129,5 @@ Nominal runs of the flash bench with the swap (`signoff sim` with `--samples 0`,
 | tt, 125 C, 3.0 V | 0.988 to 1.008 | 0.025 bin | 6.2 ns | 24.3 uA |
 | ss, 125 C, 3.0 V | 0.987 to 1.019 | 0.024 bin | 6.6 ns | 21.8 uA |
 
-These match the runs without the swap. The swap is not in kt_comp yet because the 20-seed
-rows have not been rerun with it.
+These match the runs without the swap, and the swap is in kt_comp. The 20-seed rows with it
+come from the sign-off run of `.ci/run`.
