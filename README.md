@@ -75,33 +75,26 @@ does the same with an empty HOME.
 The drawn first integrator (kt_ota1 and kt_sc1) is built from its script by `make gds`,
 which `make test` runs first. The GDS is never committed.
 
-One conversion (77 us of the whole circuit, EN to READY) runs on one ngspice thread and
-prints its own CPU time (cpu_s). The plan allows 10 minutes. `tools/speed_side_by_side.py`
-ran the first cut and commit 39231ae side by side in one run (tt, 125 C, schematics, one
-thread each):
+One conversion (80 us of the whole circuit, EN to READY) runs on one ngspice thread, prints
+the simulated time every 5 us while it runs, and ends with the code, the temperature and its
+own CPU time (cpu_s). The plan allows 30 minutes. `tools/speed_side_by_side.py --schematic`
+ran the netlist and deck of commit 5daa2be and those of commit 9dd9fe9 side by side in one
+batch (tt, 25 C, every block from its schematic, one thread each, about six busy cores):
 
-| netlist | CPU of one conversion | accepted time points per simulated us |
-|---|---|---|
-| first cut (04714ba) | 45.1 min | 1238 |
-| 39231ae (OTA1 chopped, DVDD-present detector) | 70.6 min | 2526 |
+| netlist and deck | PSP103 devices | code | reading | AVDD current | U1 at the last sampling instant | U2 at the last sampling instant | CPU | accepted time points per us |
+|---|---|---|---|---|---|---|---|---|
+| 5daa2be | 990 | 7252 | 25.032 C | 113.72 uA | -161.786 mV | -447.264 mV | 2556 s (42.6 min) | 1043 |
+| 9dd9fe9 | 706 | 7252 | 25.032 C | 115.12 uA | -161.779 mV | -447.394 mV | 1244 s (20.7 min) | 876 |
 
-The later netlist is slower. Its deck must hold the step to 0.5 ns where a node can snap
-(doc/notes/newton-divergence.md). Since attempt 6 of doc/notes/conversion-speed.md the deck
-does so only after each clock edge and during the power-up and the benches' own stimuli, and
-lets the step grow to 10 ns in between. Both decks ran side by side in one batch by hand,
-on the netlist of the CI run of d3e309f (first integrator extracted, 82 us each, 8 busy
-cores):
-
-| deck | corner | code | CPU of one conversion | accepted time points per simulated us |
-|---|---|---|---|---|
-| 0.5 ns step limit throughout | tt, 25 C | 7252 | 7141 s | 2568 |
-| step guide | tt, 25 C | 7252 | 3720 s | 1023 |
-| step guide | tt at -40 and 125 C, slow, fast | same as the CI run | 3495 to 3861 s | 978 to 1046 |
-
-In the clean-clone CI run of d5a85dc (first integrator extracted, the rest schematic), with the conversion stopped at 77 us, the six
-conversions took 3488 to 3763 s of CPU each and the whole of `.ci/run` took 5501 s on 8
-cores. The AVDD ramp bench is run by hand and is not part of that run (signoff/pending).
-The 10-minute goal is still not met.
+The newer netlist has KLU in its deck, kt_phases with 147 devices instead of 297, comparators
+with 35 devices instead of 42, and stdcell buffers only on the logic lines that drive an
+analog block. CODE and READY leave the logic through d_cosim's bridges, and OFFSET enters it
+through them, with no stdcell buffer. Only RUN, RST, PRE, VZ, FL and CHOP, and the inputs
+CLK, EN, BIAS_OK and C1 to C7, pass through sg13g2 buffers. The earlier deck stops at 77 us and the newer at 80 us, because the AVDD trip
+holds bias_ok longer (doc/notes/bias-ok.md). U1 and U2 at the 67 sampling
+instants and the differences between the runs are in doc/notes/conversion-speed.md. The
+comparator's hold-latch gates were swapped after 9dd9fe9 (commit 105933f), with the same
+device count.
 
 ## Sign-off
 

@@ -121,3 +121,48 @@ wake-up runs 1003 to 1309 s and the DVDD collapse runs 748 to 788 s, and `.ci/ru
 in all. The AVDD ramp bench keeps the 0.5 ns limit for its whole 80 us, because its supply
 moves throughout. It would start only after the conversions and end past CI's 7200 s, so it
 is run by hand and stands in signoff/pending.
+
+## Fewer devices and KLU
+
+Device evaluation is most of the time and scales with the count of PSP103 devices, which
+the OSDI models evaluate at every Newton iteration, idle or not. The netlist of commit
+9dd9fe9 has 706 of them where that of 5daa2be had 990:
+
+| part | 5daa2be | 9dd9fe9 |
+|---|---|---|
+| kt_phases | 297 | 147 (doc/notes/phases-stages.md) |
+| flash, seven kt_comp | 295 | 246 (doc/notes/comparator-headroom.md) |
+| stdcell buffers of kt_logic | 164 | 64 |
+| the rest | 234 | 249 |
+
+The buffers left are those on the six lines that drive analog switches (RUN, RST, PRE, VZ,
+FL, CHOP) and on the inputs CLK, EN, BIAS_OK and C1 to C7. CODE, READY and OFFSET meet the
+bench at the d_cosim bridges. The whole-circuit deck also solves with KLU. The rest grew by
+the AVDD monitor in kt_bias (doc/notes/bias-ok.md).
+
+`tools/speed_side_by_side.py --schematic` ran one conversion of each netlist with its own
+deck in one batch, at tt and 25 C, every block from its schematic, one ngspice thread each,
+with four to six other ngspice runs on the 8 cores.
+
+| netlist and deck | code | reading | AVDD current | CPU | accepted points per us | rejected points | Newton iterations |
+|---|---|---|---|---|---|---|---|
+| 5daa2be, 77 us | 7252 | 25.032 C | 113.72 uA | 2556 s | 1372 | 25 334 | |
+| 9dd9fe9, 80 us | 7252 | 25.032 C | 115.12 uA | 1244 s | 876 | 18 719 | 293 170 |
+
+The conversion costs 51 % less CPU with the same code. U1 and U2 were read 2 ns before each
+rising clock edge from the end of the reset cycle to READY, 67 instants in each run, counted
+from each run's own end of reset (the newer run starts two cycles later).
+
+- At the last instant, U1 is -161.786 and -161.779 mV and U2 -447.264 and -447.394 mV.
+- Over the first 30 instants U1 differs by at most 0.57 mV and U2 by at most 4.8 mV, and
+  the difference grows by about 0.02 mV a cycle in U1, which U2 then integrates. At the
+  31st and 35th instants the middle comparator decided the other way in one run, which
+  moves U1 by one feedback step (545.7 mV) and back. After that, U1 stays within 1.31 mV
+  and U2 within 22 mV, and the final residue and code are the same.
+- The slow drift comes from the netlist, not from the solver. kt_phases now opens P1D
+  0.11 to 0.16 ns before P2 closes at every corner, and the comparators load the loop
+  differently, so the charge left on the sampling caps at each cycle changes slightly.
+  The tool prints the largest difference over all instants, which is the feedback step.
+
+The comparator's hold-latch gates were swapped after 9dd9fe9 (commit 105933f) with the
+same device count. That netlist was not timed side by side.
