@@ -146,7 +146,7 @@ with four to six other ngspice runs on the 8 cores.
 
 | netlist and deck | code | reading | AVDD current | CPU | accepted points per us | rejected points | Newton iterations |
 |---|---|---|---|---|---|---|---|
-| 5daa2be, 77 us | 7252 | 25.032 C | 113.72 uA | 2556 s | 1372 | 25 334 | |
+| 5daa2be, 77 us | 7252 | 25.032 C | 113.72 uA | 2556 s | 1043 | 25 334 | 354 333 |
 | 9dd9fe9, 80 us | 7252 | 25.032 C | 115.12 uA | 1244 s | 876 | 18 719 | 293 170 |
 
 The conversion costs 51 % less CPU with the same code. U1 and U2 were read 2 ns before each
@@ -159,9 +159,10 @@ from each run's own end of reset (the newer run starts two cycles later).
   31st and 35th instants the middle comparator decided the other way in one run, which
   moves U1 by one feedback step (545.7 mV) and back. After that, U1 stays within 1.31 mV
   and U2 within 22 mV, and the final residue and code are the same.
-- The slow drift comes from the netlist, not from the solver. kt_phases now opens P1D
-  0.11 to 0.16 ns before P2 closes at every corner, and the comparators load the loop
-  differently, so the charge left on the sampling caps at each cycle changes slightly.
+- The slow drift is most likely the netlist's, not the solver's, but no run separated the
+  two. kt_phases now opens P1D 0.11 to 0.16 ns before P2 closes at every corner, and the
+  comparators load the loop differently, so the charge left on the sampling caps at each
+  cycle can change slightly.
   The tool prints the largest difference over all instants, which is the feedback step.
 
 The comparator's hold-latch gates were swapped after 9dd9fe9 (commit 105933f) with the
