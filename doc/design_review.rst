@@ -303,7 +303,8 @@ kt_sc1 was read net by net, and the whole-circuit deck was profiled at tt.
        are about 100 um apart, and the chopper runs sump, sumn, sump, sumn.
      - medium
      - An explicit placement list: each half under its own array and mirrored, each
-       gate's NMOS and PMOS side by side, the chopper in common-centroid order.
+       gate's NMOS and PMOS side by side, the chopper in common-centroid order. Each net's
+       metal 2 level is given in a table beside the slot lists, with no search.
      - kt_int1 DRC and LVS; the extracted node capacitances in doc/notes/sc1-layout.md.
    * - 32
      - Bottom-plate lines run under other groups' units, with 15 to 42 fF between the
