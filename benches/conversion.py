@@ -11,7 +11,7 @@ import measure  # noqa: E402
 import whole  # noqa: E402
 from model import mapping  # noqa: E402
 
-STOP_US = 80          # READY rises at 77.5 us at tt (modes_ramp full-supply run at 35ae521); the AVDD trip holds bias_ok about 1.5 us longer
+STOP_US = 81          # READY rises at 76.5 to 79.5 us, fast to slow (CI run of 105933f); the AVDD trip holds bias_ok longer at slow
 SETTLE_NS = 200      # CODE is read this long after READY rises
 
 
