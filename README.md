@@ -75,7 +75,7 @@ does the same with an empty HOME.
 The drawn first integrator (kt_ota1 and kt_sc1) is built from its script by `make gds`,
 which `make test` runs first. The GDS is never committed.
 
-One conversion (80 us of the whole circuit, EN to READY) runs on one ngspice thread, prints
+One conversion (81 us of the whole circuit, EN to READY) runs on one ngspice thread, prints
 the simulated time every 5 us while it runs, and ends with the code, the temperature and its
 own CPU time (cpu_s). The plan allows 30 minutes. `tools/speed_side_by_side.py --schematic`
 ran the netlist and deck of commit 5daa2be and those of commit 9dd9fe9 side by side in one
@@ -90,7 +90,7 @@ The newer netlist has KLU in its deck, kt_phases with 147 devices instead of 297
 with 35 devices instead of 42, and stdcell buffers only on the logic lines that drive an
 analog block. CODE and READY leave the logic through d_cosim's bridges, and OFFSET enters it
 through them, with no stdcell buffer. Only RUN, RST, PRE, VZ, FL and CHOP, and the inputs
-CLK, EN, BIAS_OK and C1 to C7, pass through sg13g2 buffers. The earlier deck stops at 77 us and the newer at 80 us, because the AVDD trip
+CLK, EN, BIAS_OK and C1 to C7, pass through sg13g2 buffers. The earlier deck stopped at 77 us and the newer at 80 us (81 us since), because the AVDD trip
 holds bias_ok longer (doc/notes/bias-ok.md). U1 and U2 at the 67 sampling
 instants and the differences between the runs are in doc/notes/conversion-speed.md. The
 comparator's hold-latch gates were swapped after 9dd9fe9 (commit 105933f), with the same

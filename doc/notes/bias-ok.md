@@ -53,7 +53,7 @@ run beside it.
 - That run's full-supply conversion stopped at 77 us, before its READY at 77.5 us, so its
   rows were not measured. The monitor holds bias_ok until about 1.9 us after EN, where the
   core alone released it at 0.4 us, and the first conversion now starts two cycles later.
-  The conversion bench stops at 80 us since then.
+  The conversion bench stops at 81 us since then, because READY rises at 79.5 us at slow.
 - At a 100 ns AVDD step, bias_ok pulses high from 0.37 to 0.50 us before the monitor has
   settled. AVDD is already at its full level then, and the logic restarts its wake count at
   the next rise, so no integration starts below the trip.
