@@ -18,38 +18,40 @@ datasheet's mapping turns it into degrees.
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit d3e309f with an
-empty HOME (`signoff run signoff/kaytherm.toml`). In every whole-circuit run of it, kt_ota1
-and kt_sc1 are extracted from their layout (capacitance only) and the other blocks are
-schematics with estimated wire loads. The flash seeds of that run were drawn at tt only; the
-seeded figures at slow and fast come from `signoff sim signoff/kaytherm.toml flash --corner C
---samples 20` by hand (doc/notes/comparator-offset.md), and the flash rows now draw their
-seeds at every corner.
+The figures below come from the run of `.ci/run` on a clean clone of commit 105933f with an
+empty HOME (`signoff run` on signoff/kaytherm.toml and signoff/kt_int1.toml). In every
+whole-circuit run of it, kt_ota1 and kt_sc1 are extracted from their layout (capacitance
+only) and the other blocks are schematics with estimated wire loads. The flash rows come
+from the schematic, with 20 mismatch seeds where the row says so.
 
 The drawn first integrator (kt_ota1 and kt_sc1, from `tools/layout_int1.py`) passes DRC and
-LVS, and `signoff run signoff/kt_int1.toml` in the work tree at d3e309f ended in SIGNOFF PASS
-with the extracted figures marked below.
+LVS in that run, and `signoff run signoff/kt_int1.toml` ended in SIGNOFF PASS (DRC clean, LVS matched, every row met on the extracted kt_sc1).
 
 | row | limit | result | where | view |
 |---|---|---|---|---|
-| untrimmed reading error | 2.5 C | 0.209 C (-39.791 C read) | tt, -40 C | first integrator extracted |
-| untrimmed reading error | 2.5 C | 0.032 C (25.032 C read) | tt, 25 C | first integrator extracted |
-| untrimmed reading error | 2.5 C | 0.496 C (125.496 C read) | tt, 125 C | first integrator extracted |
-| reading at the other corners (agreement row, model not built) | | -40.416 C at -40 C; 126.330 C at 125 C | slow; fast | first integrator extracted |
-| AVDD current converting | 140 uA | 114.46 uA | tt, 25 C | first integrator extracted |
-| reading shift, AVDD 3.0 to 3.6 V | 0.5 C | 0 C (24.823 C at both, the same code) | tt | first integrator extracted |
-| enable to first conversion, settled | 20 us | 8.30 us at every corner | tt, slow, fast | first integrator extracted |
-| reference current within 1 % after EN | 10 us | 1.86 us | slow | schematic |
-| AVDD current, EN low | 2 uA | 0.102 uA | fast | first integrator extracted |
-| DVDD current, EN low (reported) | none | 1.47 uA | fast | first integrator extracted |
-| OTA1 DC gain | 60 dB | 73.9 dB | slow | extracted (both configurations) |
-| OTA1 phase margin | 55 deg | 91.3 deg | slow | extracted (both configurations) |
+| untrimmed reading error | 2.5 C | 0.208 C (-40.208 C read) | tt, -40 C | first integrator extracted |
+| untrimmed reading error | 2.5 C | 0.385 C (24.615 C read) | tt, 25 C | first integrator extracted |
+| untrimmed reading error | 2.5 C | 0.288 C (125.288 C read) | tt, 125 C | first integrator extracted |
+| reading at the other corners (agreement row, model not built) | | -40.833 C at -40 C; 125.913 C at 125 C | slow; fast | first integrator extracted |
+| AVDD current converting | 140 uA | 116.95 uA | tt, 25 C | first integrator extracted |
+| reading shift, AVDD 3.0 to 3.6 V | 0.5 C | 0 C (24.406 C at both, the same code) | tt | first integrator extracted |
+| EN to the first integration cycle | 20 us | 9.30 to 12.30 us | fast to slow | first integrator extracted |
+| reference current within 1 % after EN | 10 us | 1.90 us | slow | schematic |
+| AVDD current, EN low | 2 uA | 0.156 uA | fast | first integrator extracted |
+| DVDD current, EN low (reported) | none | 0.677 uA | fast | first integrator extracted |
+| OTA1 DC gain | 60 dB | 73.8 dB | fast | in the extracted kt_sc1 loop |
+| OTA1 phase margin | 55 deg | 96.7 deg | slow | in the extracted kt_sc1 loop |
 | OTA2 phase margin | 55 deg | 87.5 deg | fast | schematic |
-| first integrator offset, chopped (own) | none | -0.0012 C | tt, 25 C | extracted (kt_int1.toml) |
-| flash threshold gain (own) | 0.9 to 1.1 | 0.987 to 0.998 | all | schematic |
-| flash threshold error over 20 seeds (own) | 0.5 bin | 0.18 bin (tt, this run); 0.18 and 0.15 bin (slow and fast, by hand) | tt, slow, fast | schematic |
-| flash decision time (own) | 50 ns | 13.4 ns nominal; 14.1 ns worst seed by hand | fast | schematic |
-| phi1 and phi2 gaps (own) | 10 to 20 ns | 10.84 to 15.04 ns | tt, slow, fast | schematic, by hand (doc/notes/crossings.md) |
+| one conversion's CPU (plan, 30 minutes) | 1800 s | 1567 to 1720 s, eight at once | all conversions | first integrator extracted |
+| AVDD trip of bias_ok, rising and falling (own) | 2.6 to 2.8 V | 2.738 to 2.744 V and 2.648 to 2.653 V | tt, slow, fast | schematic |
+| supply monitor current (own) | 1 uA | 0.60 uA | fast | schematic |
+| AVDD at bias_ok and at the first integration on a 20 us ramp (own) | 2.6 V | 2.944 V and 3.3 V, reading shift 0 C | tt | first integrator extracted |
+| first integrator offset, chopped (own) | none | -0.0027 to -0.0033 C | tt, slow, fast | extracted (kt_int1.toml) |
+| flash threshold gain (own) | 0.9 to 1.1 | 0.987 to 1.019 | tt, slow, fast, and tt and ss at 125 C and 3.0 V | schematic |
+| flash threshold error over 20 seeds (own) | 0.5 bin | not met: 0.33, 0.66 and 0.15 bin over 19, 10 and 19 seeds | tt, slow, fast | schematic |
+| flash threshold error over 20 seeds at 125 C and 3.0 V (own) | 0.5 bin | 0.18 bin over 19 seeds (tt) and 20 seeds (ss) | tt, ss | schematic |
+| flash decision time (own) | 50 ns | 9.7 ns nominal; not met over seeds, where 10 seeds read no decision and 2 printed none | slow (nominal); tt, slow, fast (seeds) | schematic |
+| phi1 and phi2 gaps (own) | 10 to 20 ns | 12.43 to 16.97 ns | fast to slow | schematic |
 | accuracy, resolution, agreement | model | not built | | |
 
 Rows that are not met or not built yet stand in `signoff/pending`, which CI prints. The

@@ -48,7 +48,7 @@ the logic also starts clean when DVDD arrives with EN already high.
 
 | event | clock cycles | time at 1 MHz |
 |---|---|---|
-| EN to the first integration cycle | set by bias_ok, 2 synchroniser and 6 wake cycles | 10.3 us at every corner (clean-clone CI run of a30dba3, wakeup bench, schematic) |
+| EN to the first integration cycle | set by bias_ok, 2 synchroniser and 6 wake cycles | 9.3 us (fast), 10.3 us (tt), 12.3 us (slow) (clean-clone CI run of 105933f, wakeup bench, kt_ota1 and kt_sc1 extracted) |
 | one conversion | 65 | 65 us |
 | end of the 64th integration cycle to READY high | 3 | 3 us |
 
@@ -72,29 +72,42 @@ kt_bias, `tools/bias_sweep.py --corner tt`, drawn by `tools/plots.py`).
 
 ## Characteristics
 
-All figures are from the run of `.ci/run` on a clean clone of commit d3e309f (`signoff run
-signoff/kaytherm.toml`), with the first integrator extracted and the other blocks as
-schematics, unless the row says otherwise.
+All figures are from the run of `.ci/run` on a clean clone of commit 105933f (`signoff run
+signoff/kaytherm.toml` and `signoff run signoff/kt_int1.toml`), with kt_ota1 and kt_sc1
+extracted from their layout in every whole-circuit run and in the OTA1 rows, and the other
+blocks as schematics, unless the row says otherwise. The flash rows come from the schematic.
 
 | characteristic | tt | slow | fast | limit |
 |---|---|---|---|---|
-| untrimmed reading error at -40, 25 and 125 C (tt) | 0.209, 0.032, 0.496 C | | | 2.5 C |
-| reading at the corner's own temperature | 25.032 C at 25 C | -40.416 C at -40 C | 126.330 C at 125 C | |
-| AVDD current converting | 114.46 uA (93.38 at -40 C, 146.90 at 125 C) | 80.46 uA | 167.91 uA | 140 uA at tt, 25 C |
-| reading shift, AVDD 3.0 to 3.6 V | 0 C (one code at both) | | | 0.5 C |
-| EN to the first conversion, settled | 8.30 us | 8.30 us | 8.30 us | 20 us |
-| output common-mode offset of int1 / int2 after wake-up | 38 / 69 mV | 40 / 64 mV | 28 / 69 mV | |
-| reference current within 1 % after EN | 1.72 us | 1.86 us | 1.52 us | 10 us |
-| AVDD trip of bias_ok, rising / falling (bias bench at 8e611f9, schematic) | 2.741 / 2.651 V | 2.744 / 2.648 V | 2.738 / 2.653 V | 2.6 to 2.8 V |
-| supply monitor current (bias bench at 8e611f9, schematic) | 0.37 uA | 0.26 uA | 0.60 uA | 1 uA |
-| AVDD current, EN low | 0.043 uA | 0.036 uA | 0.102 uA | 2 uA |
-| DVDD current, EN low | 0.019 uA | 0.007 uA | 1.47 uA | reported |
-| OTA1 DC gain, extracted | 74.7 dB | 73.9 dB | 75.7 dB | 60 dB |
-| OTA1 phase margin, extracted | 91.4 deg | 91.3 deg | 91.4 deg | 55 deg |
+| untrimmed reading error at -40, 25 and 125 C (tt) | 0.208, 0.385, 0.288 C | | | 2.5 C |
+| reading at the corner's own temperature | 24.615 C at 25 C | -40.833 C at -40 C | 125.913 C at 125 C | |
+| AVDD current converting | 116.95 uA (95.80 at -40 C, 149.59 at 125 C) | 82.37 uA | 171.29 uA | 140 uA at tt, 25 C |
+| reading shift, AVDD 3.0 to 3.6 V | 0 C (24.406 C at both) | | | 0.5 C |
+| EN to the first integration cycle | 10.30 us | 12.30 us | 9.30 us | 20 us |
+| output common-mode offset of int1 / int2 after wake-up | 46.3 / 82.4 mV | 42.9 / 74.9 mV | 46.3 / 86.6 mV | |
+| reference current within 1 % after EN | 1.74 us | 1.90 us | 1.54 us | 10 us |
+| AVDD trip of bias_ok, rising / falling | 2.741 / 2.651 V | 2.744 / 2.648 V | 2.738 / 2.653 V | 2.6 to 2.8 V |
+| supply monitor current | 0.37 uA | 0.26 uA | 0.60 uA | 1 uA |
+| AVDD at bias_ok and at the first integration, 20 us ramp | 2.944 V and 3.3 V, reading shift 0 C | | | 2.6 V |
+| AVDD current, EN low | 0.102 uA | 0.096 uA | 0.156 uA | 2 uA |
+| DVDD current, EN low | 0.016 uA | 0.007 uA | 0.677 uA | reported |
+| OTA1 DC gain, in the extracted kt_sc1 loop | 74.2 dB | 73.9 dB | 73.8 dB | 60 dB |
+| OTA1 phase margin, in the extracted kt_sc1 loop | 96.8 deg | 96.7 deg | 97.2 deg | 55 deg |
 | OTA2 phase margin | 87.7 deg | 87.9 deg | 87.5 deg | 55 deg |
-| flash threshold gain, least to greatest | 0.988 to 0.998 | 0.987 to 0.998 | 0.988 to 0.998 | 0.9 to 1.1 |
-| flash threshold error, worst of 20 seeds | 0.18 bin | 0.18 bin (by hand) | 0.15 bin (by hand) | 0.5 bin |
-| comparator decision, 5 mV overdrive | 8.7 ns | 7.1 ns | 13.4 ns | 50 ns |
+| flash threshold gain, least to greatest | 0.988 to 1.009 | 0.987 to 1.019 | 0.988 to 0.998 | 0.9 to 1.1 |
+| flash threshold gain at 125 C and 3.0 V | 0.988 to 1.008 | 0.987 to 1.019 | | 0.9 to 1.1 |
+| flash threshold error, nominal devices | 0.025 bin | 0.056 bin | 0.016 bin | 0.5 bin |
+| flash threshold error, worst of 20 seeds (unmet, see below) | 0.33 bin over 19 seeds | 0.66 bin over 10 seeds | 0.15 bin over 19 seeds | 0.5 bin |
+| comparator decision, 5 mV overdrive, nominal devices | 7.4 ns | 9.7 ns | 6.6 ns | 50 ns |
+
+The seeded flash rows are not met. With mismatch seeds, the flash bench lost some of its
+transients ('timestep too small') and cut the clock list of its decision run, so those seeds
+gave no figure or no decision. These rows stand in signoff/pending with the seeds named.
+With the redrawn kt_sc1 extracted, the codes are 8 to 16 lower (0.21 to 0.42 C) than in the
+CI run of d3e309f at every corner and temperature, while the schematic netlists of 5daa2be
+and 9dd9fe9 read the same code at tt and 25 C (doc/notes/conversion-speed.md). The shift
+comes with the new drawing and is close to a constant offset, which the one-point trim
+removes.
 
 The slow, tt and fast corners are ss at 3.0 V and -40 C, tt at 3.3 V and 25 C, and ff at
 3.6 V and 125 C, with DVDD at 1.08, 1.2 and 1.32 V. The reading steps in bins of 8 codes
