@@ -167,3 +167,23 @@ from each run's own end of reset (the newer run starts two cycles later).
 
 The comparator's hold-latch gates were swapped after 9dd9fe9 (commit 105933f) with the
 same device count. That netlist was not timed side by side.
+
+## CI time
+
+The clean-clone CI run of 105933f took 106 minutes on 8 cores, with 548 minutes of user CPU.
+Its last 30 minutes shared the cores with a second CI run and with flash runs by hand, so
+it would have been shorter alone, but no packing of 548 CPU minutes fits in 60 minutes on
+8 cores. What it spent:
+
+| runs | CPU each | note |
+|---|---|---|
+| eight whole conversions at once (six of the conversion bench, two of the supply bench) | 1567 to 1720 s | tt at 25 C runs twice, once for the rows at the corner's own temperature and once for the reading row's temperature list |
+| AVDD ramp, 95 us, with its full-supply conversion beside it | 2401 s and 1509 s | started 58 minutes in and ended the kaytherm run |
+| 105 flash runs (nominal and 20 seeds at tt, slow, fast, and at 125 C and 3.0 V at tt and ss) | about 2 minutes each | 26 minutes of the run on the cores left over |
+| wake-up, DVDD collapse, pulse, wake and power-down benches | 100 to 530 s at tt | |
+
+The run order follows the rows: those of the locked limits first, then the project's own.
+The ramp's rows were last among the project's, so the ramp ran alone at the end. They are
+now first among the project's rows, which should start it as soon as the limit rows'
+benches free a core. To reach 60 minutes, the flash bench must also cost less, because each
+of its bisection rounds simulates the bias start-up again.
