@@ -102,7 +102,10 @@ blocks as schematics, unless the row says otherwise. The flash rows come from th
 
 The seeded flash rows are not met. With mismatch seeds, the flash bench lost some of its
 transients ('timestep too small') and cut the clock list of its decision run, so those seeds
-gave no figure or no decision. These rows stand in signoff/pending with the seeds named.
+gave no figure or no decision. A corrected deck, run by hand at slow over 12 seeds, showed
+that the comparators at plus and minus three bins also fail there with mismatch (no change
+of decision within two bins, or no decision at 5 mV, in 6 of the 12 seeds). These rows
+stand in signoff/pending with the seeds named.
 With the redrawn kt_sc1 extracted, the codes are 8 to 16 lower (0.21 to 0.42 C) than in the
 CI run of d3e309f at every corner and temperature, while the schematic netlists of 5daa2be
 and 9dd9fe9 read the same code at tt and 25 C (doc/notes/conversion-speed.md). The shift
