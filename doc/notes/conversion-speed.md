@@ -184,6 +184,6 @@ it would have been shorter alone, but no packing of 548 CPU minutes fits in 60 m
 
 The run order follows the rows: those of the locked limits first, then the project's own.
 The ramp's rows were last among the project's, so the ramp ran alone at the end. They are
-now first among the project's rows. In the clean-clone run of 348575a the ramp started 47
+now first among the project's rows. In the clean-clone run of 348575a the ramp started about 46
 minutes in, once the limit rows' whole-circuit runs had ended, against 58 minutes before. To reach 60 minutes, the flash bench must also cost less, because each
 of its bisection rounds simulates the bias start-up again.
