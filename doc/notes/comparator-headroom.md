@@ -131,3 +131,21 @@ Nominal runs of the flash bench with the swap (`signoff sim` with `--samples 0`,
 
 These match the runs without the swap, and the swap is in kt_comp. The 20-seed rows with it
 come from the sign-off run of `.ci/run`.
+
+## Mismatch seeds
+
+The clean-clone CI run of 105933f ran the flash bench with 20 seeds at tt, slow and fast and
+at 125 C and 3.0 V (schematic). Many seeds gave no figure or no decision (signoff/pending).
+
+- The clock lists of the deck, built with `set`, grew past ngspice's limit ('too many
+  args') with 28 settle breakpoints per edge, so the decision run lost its last clock edges
+  and some comparators were never clocked (400 ns). Fix, not yet in the deck: breakpoints
+  from a separate repeating source on an unconnected node, and short clock lists.
+- The deck's own `option reltol=1e-3` overrode the header's 1e-4. At 1e-3 slow seed 8 found
+  no operating point and tt seed 4 stopped 2.2 ns after an edge; at 1e-4 both ran through.
+  Fix, not yet in the deck: keep 1e-4 (about twice the CPU) and void a stopped transient.
+- With both fixes, a hand run at slow over seeds 1 to 12 still failed in 7 seeds. The
+  comparators at plus and minus three bins did not change decision within two bins, or did
+  not decide at 5 mV, and seed 7 found no operating point. The likely cause is the 1/8 input
+  pairs chosen for headroom at 125 C, which leave too little linear range at ss and -40 C.
+  This is open: kt_comp must be resized for both corners and rerun over seeds.
