@@ -9,6 +9,8 @@ IVERILOG := iverilog
 YOSYS := yosys
 SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LEAD_CONFIG := signoff/kaytherm.toml
+SIGNOFF_LOGS := build/signoff-logs
 
 .PHONY: all rtl gds test test-own test-rtl signoff synth conversion flash tables
 
@@ -51,8 +53,19 @@ test-rtl: test-own
 
 signoff: rtl gds $(PYTHON)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@mkdir -p $(SIGNOFF_LOGS)
+	@# Every configuration starts at once. kaytherm's whole-circuit runs are the longest
+	@# chain, so the others run at low priority on the cores that its last runs leave idle.
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); rm -f $(SIGNOFF_LOGS)/$$name.rc; \
+	    if [ "$$config" = "$(LEAD_CONFIG)" ]; then level=0; else level=10; fi; \
+	    echo "signoff run $$config (nice $$level), log in $(SIGNOFF_LOGS)/$$name.log"; \
+	    ( PATH="$(CURDIR)/$(VENV)/bin:$$PATH" nice -n $$level $(SIGNOFF) run $$config \
+	        > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.rc ) & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
-	    PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) run $$config || status=1; \
+	    name=$$(basename $$config .toml); cat $(SIGNOFF_LOGS)/$$name.log; \
+	    test "$$(cat $(SIGNOFF_LOGS)/$$name.rc 2>/dev/null)" = 0 || { echo "signoff run $$config failed"; status=1; }; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
@@ -63,6 +76,10 @@ synth: | $(RTL_BUILD)
 # ONE CONVERSION AT TT AND 25 C
 conversion: rtl $(PYTHON)
 	$(PYTHON) benches/conversion.py --out $(BUILD)/conversion
+
+# THE FLASH AT TT AND 25 C, NOMINAL DEVICES
+flash: $(PYTHON)
+	$(PYTHON) benches/flash.py --out $(BUILD)/flash
 
 # DESIGN TABLES
 tables: $(PYTHON)

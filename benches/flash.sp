@@ -1,7 +1,10 @@
 kt_flash thresholds, offset, decision time and supply current
+* Run by benches/flash.py after benches/flash_bias.sp, whose operating point of kt_bias at the
+* same corner and seed gives the parameters in bias.spice: the seven comparator currents,
+* VCM and the ladder's enable level.
 .option num_threads=1
-.include spice/kt_bias.sp
 .include spice/kt_flash.sp
+.include bias.spice
 
 * SUPPLIES AND REFERENCE
 vavdd avdd 0 {vdd}
@@ -11,19 +14,19 @@ rq vqsrc vrefq 1k
 cq vrefq 0 10p
 
 * BIAS
-* EN held high from DVDD. The comparator currents and VCM come from kt_bias, whose other
-* outputs carry the reference diodes of kt_ota1 and kt_ota2 and the sampling load on VBE.
-* kt_bias has its own AVDD source, so that iavdd is the flash's current alone.
-vavddb avddb 0 {vdd}
-.subckt ota_ref AVDD IBIAS
-xm IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=24u l=2u ng=1 as=9.12p ad=9.12p ps=48.8u pd=48.8u
-.ends ota_ref
-xbias avddb dvdd 0 dvdd vbe1 vbe8 vcm ibo1 ibo2 ib1 ib2 ib3 ib4 ib5 ib6 ib7 enh bias_ok
-+ dvok vrefq kt_bias
-xlo1 avddb ibo1 ota_ref
-xlo2 avddb ibo2 ota_ref
-cl1 vbe1 0 2p
-cl8 vbe8 0 2p
+* kt_bias's outputs as its operating point left them: each comparator's current drawn out
+* of its IBIAS pin, as kt_bias's output mirror does, VCM, and the ladder's enable. kt_bias
+* itself stays out of the transient. With it in, every edge cost twice the CPU (3.3 against
+* 1.6 s at slow), since the latch kicks on the seven bias lines kept its nodes moving.
+iib1 ib1 0 dc {kt_ib1}
+iib2 ib2 0 dc {kt_ib2}
+iib3 ib3 0 dc {kt_ib3}
+iib4 ib4 0 dc {kt_ib4}
+iib5 ib5 0 dc {kt_ib5}
+iib6 ib6 0 dc {kt_ib6}
+iib7 ib7 0 dc {kt_ib7}
+vvcm vcm 0 dc {kt_vcm}
+venh enh 0 dc {kt_enh}
 
 * U2 DRIVE
 * vd is the differential command about VCM; the control section writes its levels
@@ -45,8 +48,25 @@ rckm ckmsrc ckm 200
 bckf ckfsrc 0 v = {vdd}*v(ckfon)
 rckf ckfsrc ckf 200
 
+* STEP GUIDE
+* Breakpoints for every clock period, tied to no node of the circuit. A rising edge sits at
+* 250 ns of each 500 ns period (tfirst and tclock below). The latches regenerate between
+* 2.5 and 12 ns after it, so the breakpoints there are 0.5 ns apart. They sit in this
+* repeating source, because a list of them for every edge in the clock sources outgrew
+* what the set command takes ("set: too many args.") and the last clocks were dropped.
+vguide guide 0 pwl(0 0 252.5n 1 253n 0 253.5n 1 254n 0 254.5n 1 255n 0 255.5n 1 256n 0
++ 256.5n 1 257n 0 257.5n 1 258n 0 258.5n 1 259n 0 259.5n 1 260n 0 260.5n 1 261n 0 261.5n 1
++ 262n 0 263n 1 264n 0 265n 1 267n 0 270n 1 275n 0 280n 1 290n 0 500n 0) r=0
+
 xflash avdd dvdd 0 vrefq enh u2p u2n ckm ckf ib1 ib2 ib3 ib4 ib5 ib6 ib7
 + c1 c2 c3 c4 c5 c6 c7 vh kt_flash
+
+* OPERATING POINT
+* A cleared hold latch in each comparator is the point that power-up reaches. Some mismatch
+* draws at ss and -40 C found no point from the default guess, since each hold latch has
+* more than one DC solution.
+.nodeset v(xflash.vh1)=0 v(xflash.vh2)=0 v(xflash.vh3)=0 v(vh)=0
++ v(xflash.vh5)=0 v(xflash.vh6)=0 v(xflash.vh7)=0
 
 * OUTPUT LOADS
 * 10 fF of wire and one inverter input on DVDD per output
@@ -72,19 +92,20 @@ cvh vh 0 10f
 .control
 set num_threads=1
 
-* reltol 1e-3 costs about half the CPU of 1e-4 here. At fast it moved comparator 4's
-* threshold by one final bracket (4.3 mV).
-option reltol=1e-3
+* The deck keeps the reltol of 1e-4 that the models' header sets. At 1e-3, mismatch draws
+* at ss and -40 C found no operating point (NaN across kt_bias and the flash), and others
+* stopped in 'timestep too small' a few ns after a clock edge.
 
 * SEARCH STATE
 * Vectors made here live in the constant plot and outlast every transient.
 * Index 0 is unused so that index k is comparator k.
 let vqnom = 1.09
 let bin = vqnom/8
-let tfirst = 0.25e-6
+let tfirst = 0.75e-6                     $ U2 leaves VCM 680 ns before the first edge
 let tclock = 0.5e-6
 let tramp = 2e-9
 let tmove = 60e-9                        $ U2 moves while the latch holds
+let tsettle = tmove + 10e-9
 let tread = 470e-9                       $ decision read just before the next edge
 let tmax = 20e-9
 let resolution = 4.3e-3                  $ final bracket width, 0.03 bin
@@ -117,15 +138,8 @@ let error_max = 0
 let delay_max = 0
 let delays = 0
 let found = 0
-
-* STEP CONTROL
-* Breakpoints on the clock after each rising edge keep the steps short while a latch
-* regenerates. A step that spanned the snap of a latch driven close to its threshold
-* sent Newton far away, PSP103 returned NaN, and the run stopped in 'timestep too small'
-* (fast corner, 3.5 ns after an edge, with steps up to 100 ns allowed).
-* With kt_bias in the bench, a 2 ns step across the slow corner's decision near 9 ns stopped
-* the run on the core's HBT, so the breakpoints are 0.5 ns apart up to 12 ns.
-set settle = ( 2.5 3 3.5 4 4.5 5 5.5 6 6.5 7 7.5 8 8.5 9 9.5 10 10.5 11 11.5 12 13 14 15 17 20 25 30 40 )
+let stopped = 0
+let tlast = 0
 
 * SEARCH WINDOWS
 * The first bracket is a quarter bin either side, four to six times the offset's sigma
@@ -144,6 +158,12 @@ save v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(ckm) v(ckf) v(vrefq) v(vcm) v(a
 * One clock per open comparator and round, each at the middle of its bracket.
 * Comparator k is clocked k-th, so U2 rises through the round, and only its own
 * clock fires (CKM for comparator 4, CKF for the others).
+* Every transient starts with U2 at VCM and moves it to its first level 60 ns in, so every
+* run solves the same operating point. With U2 at the first level from t = 0, one round at
+* ss and -40 C found no point where the rounds before it had found one. The first edge
+* comes 680 ns later, because the preamp outputs recover from a step of three bins with a
+* time constant of about 70 ns at ss and -40 C, and an edge 180 ns after the step decided
+* comparator 1 the wrong way.
 while (round < 12) and (open > 0)
   set active = ( )
   set pts = ( )
@@ -155,7 +175,7 @@ while (round < 12) and (open > 0)
       let level[$k] = (lo[$k] + hi[$k])/2
       if clocks = 0
         let first = level[$k]
-        set pts = ( 0 "$&first" )
+        set pts = ( 0 0 "$&tmove" 0 "$&tsettle" "$&first" )
       else
         let tstep = tfirst + (clocks - 1)*tclock + tmove
         let tend = tstep + 10e-9
@@ -169,12 +189,7 @@ while (round < 12) and (open > 0)
       let risen = rise + tramp
       let fall = rise + tclock/2
       let fallen = fall + tramp
-      set edge = ( "$&rise" 0 "$&step1" 0.125 "$&step2" 0.25 "$&step3" 0.5 "$&risen" 1 )
-      foreach after_ns $settle
-        let hold = rise + $after_ns*1e-9
-        set edge = ( $edge "$&hold" 1 )
-      end
-      set edge = ( $edge "$&fall" 1 "$&fallen" 0 )
+      set edge = ( "$&rise" 0 "$&step1" 0.125 "$&step2" 0.25 "$&step3" 0.5 "$&risen" 1 "$&fall" 1 "$&fallen" 0 )
       if $k = 4
         set mpts = ( $mpts $edge )
       else
@@ -188,11 +203,18 @@ while (round < 12) and (open > 0)
   let tstop = tfirst + (clocks - 1)*tclock + tread + 10e-9
   set mpts = ( $mpts "$&tstop" 0 )
   set fpts = ( $fpts "$&tstop" 0 )
-  alter @vd[dc] = $&first
+  alter @vd[dc] = 0
   alter @vd[pwl] = [ $pts ]
   alter @vckmon[pwl] = [ $mpts ]
   alter @vckfon[pwl] = [ $fpts ]
+  destroy all
+  let tlast = 0
   tran 2n $&tstop 0 $&tmax
+  let tlast = time[length(time) - 1]
+  if tlast < tstop - 1e-12
+    let stopped = 1
+    break
+  end
 
   if round = 0
     let vqrun = -1
@@ -300,90 +322,115 @@ if misread > 0
 end
 
 * DECISION TIME
-* Both clocks fire on every edge. The first clock, above every window, sets all outputs
-* high. Then, from the top comparator down, two clocks each: 5 mV below its threshold
-* (falling decision) and 5 mV above it (rising decision). The comparators below stay high.
-let top = 3*bin + outer + bin/2
-set pts = ( 0 "$&top" )
-set bpts = ( 0 0 )
-let previous = top
-let clocks = 1
-foreach k 7 6 5 4 3 2 1
-  if beyond[$k] = 0
-    foreach sign -1 1
-      let after = trip[$k] + ($sign)*overdrive
-      let tstep = tfirst + (clocks - 1)*tclock + tmove
-      let tend = tstep + 10e-9
-      set pts = ( $pts "$&tstep" "$&previous" "$&tend" "$&after" )
-      let previous = after
-      let clocks = clocks + 1
+* The first edge fires both clock lines with U2 above every window and sets all outputs
+* high. Then, from the top comparator down, two edges each on its own line (CKM for
+* comparator 4, CKF for the others): 5 mV below its threshold (falling decision) and 5 mV
+* above it (rising decision). The comparators below stay high.
+* A search that stopped short skips this run.
+if stopped = 0
+  let top = 3*bin + outer + bin/2
+  set pts = ( 0 0 "$&tmove" 0 "$&tsettle" "$&top" )
+  set mpts = ( 0 0 )
+  set fpts = ( 0 0 )
+  let previous = top
+  let clocks = 1
+  let line = vector(16)*0 + 3             $ clock line of each edge: 1 CKM, 2 CKF, 3 both
+  foreach k 7 6 5 4 3 2 1
+    if beyond[$k] = 0
+      foreach sign -1 1
+        let line[clocks] = 2
+        if $k = 4
+          let line[clocks] = 1
+        end
+        let after = trip[$k] + ($sign)*overdrive
+        let tstep = tfirst + (clocks - 1)*tclock + tmove
+        let tend = tstep + 10e-9
+        set pts = ( $pts "$&tstep" "$&previous" "$&tend" "$&after" )
+        let previous = after
+        let clocks = clocks + 1
+      end
     end
   end
-end
-let clock = 0
-while clock < clocks
-  let rise = tfirst + clock*tclock
-  let step1 = rise + tramp/8
-  let step2 = rise + tramp/4
-  let step3 = rise + tramp/2
-  let risen = rise + tramp
-  let fall = rise + tclock/2
-  let fallen = fall + tramp
-  set bpts = ( $bpts "$&rise" 0 "$&step1" 0.125 "$&step2" 0.25 "$&step3" 0.5 "$&risen" 1 )
-  foreach after_ns $settle
-    let hold = rise + $after_ns*1e-9
-    set bpts = ( $bpts "$&hold" 1 )
-  end
-  set bpts = ( $bpts "$&fall" 1 "$&fallen" 0 )
-  let clock = clock + 1
-end
-let tstop = tfirst + (clocks - 1)*tclock + tread + 10e-9
-set bpts = ( $bpts "$&tstop" 0 )
-alter @vd[dc] = $&top
-alter @vd[pwl] = [ $pts ]
-alter @vckmon[pwl] = [ $bpts ]
-alter @vckfon[pwl] = [ $bpts ]
-tran 2n $&tstop 0 $&tmax
-
-* The power-up operating point leaves the hold latches at mid-rail, so the supply
-* current is averaged over the second clock period, after every latch has decided.
-let tfrom = tfirst + tclock - 5e-9
-let tto = tfrom + tclock
-let iavg = 1
-meas tran iavg avg i(vavdd) from=$&tfrom to=$&tto > /dev/null
-let iavdd = -iavg
-
-let clock = 1
-foreach k 7 6 5 4 3 2 1
-  if beyond[$k] = 0
-    set clk = ckf
-    if $k = 4
-      set clk = ckm
+  let clock = 0
+  while clock < clocks
+    let rise = tfirst + clock*tclock
+    let step1 = rise + tramp/8
+    let step2 = rise + tramp/4
+    let step3 = rise + tramp/2
+    let risen = rise + tramp
+    let fall = rise + tclock/2
+    let fallen = fall + tramp
+    set edge = ( "$&rise" 0 "$&step1" 0.125 "$&step2" 0.25 "$&step3" 0.5 "$&risen" 1 "$&fall" 1 "$&fallen" 0 )
+    if line[clock] <> 2
+      set mpts = ( $mpts $edge )
     end
-    foreach way fall rise
-      let tfrom = tfirst + clock*tclock - 5e-9
-      let tedge = -1
-      let tout = -1
-      meas tran tedge when v($clk)=$&vhalf rise=1 td=$&tfrom > /dev/null
-      meas tran tout when v(c$k)=$&half $way=1 td=$&tfrom > /dev/null
-      let delay = (tout - tedge)*1e9
-      if (tedge < 0) or (tout < 0) or (delay < 0) or (delay > window_ns)
-        echo "comparator $k: no $way decision within $&window_ns ns at 5 mV overdrive"
-        let delay = window_ns
-      else
-        echo "comparator $k: $way decision $&delay ns"
+    if line[clock] <> 1
+      set fpts = ( $fpts $edge )
+    end
+    let clock = clock + 1
+  end
+  let tstop = tfirst + (clocks - 1)*tclock + tread + 10e-9
+  set mpts = ( $mpts "$&tstop" 0 )
+  set fpts = ( $fpts "$&tstop" 0 )
+  alter @vd[dc] = 0
+  alter @vd[pwl] = [ $pts ]
+  alter @vckmon[pwl] = [ $mpts ]
+  alter @vckfon[pwl] = [ $fpts ]
+  destroy all
+  let tlast = 0
+  tran 2n $&tstop 0 $&tmax
+  let tlast = time[length(time) - 1]
+  if tlast < tstop - 1e-12
+    let stopped = 1
+  end
+
+  * The supply current is averaged over the second clock period (an edge of CKF), after
+  * every latch has decided once.
+  let tfrom = tfirst + tclock - 5e-9
+  let tto = tfrom + tclock
+  let iavg = 1
+  meas tran iavg avg i(vavdd) from=$&tfrom to=$&tto > /dev/null
+  let iavdd = -iavg
+
+  let clock = 1
+  foreach k 7 6 5 4 3 2 1
+    if beyond[$k] = 0
+      set clk = ckf
+      if $k = 4
+        set clk = ckm
       end
-      let delays = delays + 1
-      if delay > delay_max
-        let delay_max = delay
+      foreach way fall rise
+        let tfrom = tfirst + clock*tclock - 5e-9
+        let tedge = -1
+        let tout = -1
+        meas tran tedge when v($clk)=$&vhalf rise=1 td=$&tfrom > /dev/null
+        meas tran tout when v(c$k)=$&half $way=1 td=$&tfrom > /dev/null
+        let delay = (tout - tedge)*1e9
+        if (tedge < 0) or (tout < 0) or (delay < 0) or (delay > window_ns)
+          echo "comparator $k: no $way decision within $&window_ns ns at 5 mV overdrive"
+          let delay = window_ns
+        else
+          echo "comparator $k: $way decision $&delay ns"
+        end
+        let delays = delays + 1
+        if delay > delay_max
+          let delay_max = delay
+        end
+        let clock = clock + 1
       end
-      let clock = clock + 1
     end
   end
 end
 
 * FIGURES
 * A comparator with no decision counts at the window, 400 ns, so the run stays measured.
+* A transient that stopped short, or found no operating point, gives no figure at all.
+if stopped > 0
+  echo "transient stopped at $&tlast s of $&tstop s"
+  let failed = 1
+  let delays = 0
+  let iavdd = 0
+end
 if failed = 0
   let offset_mv = offset*1e3
   echo "gain_min = $&gain_min"
@@ -399,5 +446,6 @@ if iavdd > 0
   let iavdd_ua = iavdd*1e6
   echo "iavdd_ua = $&iavdd_ua"
 end
+rusage time
 .endc
 .end

@@ -38,12 +38,14 @@ CASES = {
         enable_wave="pwl(0 0 0.2u 0 0.205u {dvdd} 4.55u {dvdd} 4.555u 0 5.55u 0 5.555u {dvdd})",
         guard_us=[(4.55, 7.555)],       # EN's pulse and the bias start-up after it
         restart_after_us=5.55),
-    # AVDD from 0 over 20 us with EN high, on to the first READY, against a conversion at
-    # the full supply run beside it
+    # AVDD from 0 over 10 us with EN high, on to the first READY, against a conversion at
+    # the full supply run beside it. At 0.33 V/us bias_ok still rises below the top of the
+    # ramp at tt (trip at 2.74 V and about 1.2 us of monitor delay). READY comes about
+    # 77 us after bias_ok.
     "ramp": dict(
-        stop_us=95,
-        avdd_wave="pwl(0 0 20u {avdd_bench})",
-        guard_us=[(0, 20)],             # the supply moves
+        stop_us=88,
+        avdd_wave="pwl(0 0 10u {avdd_bench})",
+        guard_us=[(0, 10)],             # the supply moves
         full_supply=True),
     # DVDD and EN held at 0 while AVDD is up and CLK runs
     "nodvdd": dict(
@@ -52,7 +54,7 @@ CASES = {
         enable_wave="0",
         current_window_us=(4, 8)),
 }
-RAMP_US = 20
+RAMP_US = 10
 
 
 def clock_period(time, clock, supply):

@@ -275,8 +275,13 @@ kt_sc1 was read net by net, and the whole-circuit deck was profiled at tt.
        at VCM, the tail of each U2 pair is in triode and the flash gain reaches 1.08 at tt
        and 1.13 at ss. The flash bench used ideal sources and a fixed common mode.
      - high
-     - Headroom for the U2 pair at 3.0 V and VCM's highest level. The flash bench takes
-       its currents from kt_bias and its common mode from VCM.
+     - Headroom for the U2 pair at 3.0 V and VCM's highest level: tails of 12 um / 2 um
+       at gm/ID 12. Input pairs of W/L 1/8 first, which lost their linear range at ss and
+       -40 C with mismatch; they are W/L 1/12 (doc/notes/comparator-headroom.md, Linear
+       range). The flash bench takes the comparator currents, VCM and the ladder enable
+       from kt_bias's operating point at the run's corner and seed
+       (``benches/flash_bias.sp``) and feeds the transient from them
+       (doc/notes/flash-bench.md).
      - Own rows flash_gain, flash_gain_max, flash_threshold_error and flash_decision, and
        their copies flash_gain_hot, flash_gain_max_hot, flash_threshold_error_hot and
        flash_decision_hot at tt and ss, 125 C and 3.0 V, with 20 seeds; tt_hot_low and

@@ -2,7 +2,7 @@
 
 * BIAS
 * Short wide tails at gm/ID 12 saturate at 0.16 V. At 3.0 V and 125 C, with VCM at 1.56 V (ss),
-* the U2 tail keeps 0.33 V across it, where the earlier 2 um / 16 um tails needed 0.49 V.
+* the U2 tail keeps 0.20 V across it, where the earlier 2 um / 16 um tails needed 0.49 V.
 * Tails of 24 um / 4 um stopped the fast flash bench in 'timestep too small', so they are short.
 xmb IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=24u l=2u ng=1 as=9.12p ad=9.12p ps=48.76u pd=48.76u   ; two tail units, so each tail carries IBIAS/2
 xmtu CSU IBIAS AVDD AVDD sg13_hv_pmos w=12u l=2u ng=1 as=4.56p ad=4.56p ps=24.76u pd=24.76u   ; tail of the U2 pair, 24 um2 for 1.5 % tail mismatch
@@ -11,11 +11,14 @@ xmtr CSR IBIAS AVDD AVDD sg13_hv_pmos w=12u l=2u ng=1 as=4.56p ad=4.56p ps=24.76
 * PREAMP
 * Both pairs run in strong inversion with their bulk on their own source, so each
 * pair is the same function of its differential input whatever its common mode.
-* The long narrow gate keeps the pair linear past the largest threshold (0.41 V).
-xm1 A INP CSU CSU sg13_hv_pmos w=1.2u l=9.6u ng=1 as=0.46p ad=0.46p ps=3.16u pd=3.16u   ; gm/ID 3.5 hot, W/L 1/8 for 0.1 V less VSG than 1/12, 11.5 um2 for 1.3 mV sigma(Vt)
-xm2 B INN CSU CSU sg13_hv_pmos w=1.2u l=9.6u ng=1 as=0.46p ad=0.46p ps=3.16u pd=3.16u   ; matched to xm1
-xm3 B REFP CSR CSR sg13_hv_pmos w=1.2u l=9.6u ng=1 as=0.46p ad=0.46p ps=3.16u pd=3.16u   ; matched to xm1
-xm4 A REFN CSR CSR sg13_hv_pmos w=1.2u l=9.6u ng=1 as=0.46p ad=0.46p ps=3.16u pd=3.16u   ; matched to xm1
+* The long narrow gate keeps the pair linear past the largest threshold (0.41 V) at ss and
+* -40 C, where the PTAT tail current is least and the mobility highest: at W/L 1/12 the gain
+* at j = +-3 is 0.46 of that at j = 0 there, against 0.19 at W/L 1/8, whose pairs switched
+* fully with mismatch (doc/notes/comparator-headroom.md, Linear range).
+xm1 A INP CSU CSU sg13_hv_pmos w=1.2u l=14.4u ng=1 as=0.46p ad=0.46p ps=3.16u pd=3.16u   ; W/L 1/12 for linear range cold, 17 um2 for 1.1 mV sigma(Vt); leaves the U2 tail 0.20 V at ss, 125 C, 3.0 V
+xm2 B INN CSU CSU sg13_hv_pmos w=1.2u l=14.4u ng=1 as=0.46p ad=0.46p ps=3.16u pd=3.16u   ; matched to xm1
+xm3 B REFP CSR CSR sg13_hv_pmos w=1.2u l=14.4u ng=1 as=0.46p ad=0.46p ps=3.16u pd=3.16u   ; matched to xm1
+xm4 A REFN CSR CSR sg13_hv_pmos w=1.2u l=14.4u ng=1 as=0.46p ad=0.46p ps=3.16u pd=3.16u   ; matched to xm1
 
 * LOADS
 * The resistor in series with each diode sets the gain, so the latch offset reaches the

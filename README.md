@@ -45,12 +45,12 @@ LVS in that run, and `signoff run signoff/kt_int1.toml` ended in SIGNOFF PASS (D
 | one conversion's CPU (plan, 30 minutes) | 1800 s | 1567 to 1720 s, eight at once | all conversions | first integrator extracted |
 | AVDD trip of bias_ok, rising and falling (own) | 2.6 to 2.8 V | 2.738 to 2.744 V and 2.648 to 2.653 V | tt, slow, fast | schematic |
 | supply monitor current (own) | 1 uA | 0.60 uA | fast | schematic |
-| AVDD at bias_ok and at the first integration on a 20 us ramp (own) | 2.6 V | 2.944 V and 3.3 V, reading shift 0 C | tt | first integrator extracted |
+| AVDD at bias_ok and at the first integration on a 10 us ramp (own, `signoff sim` before commit, doc/notes/bias-ok.md) | 2.6 V | 3.130 V and 3.3 V, reading shift 0 C | tt | first integrator extracted |
 | first integrator offset, chopped (own) | none | -0.0027 to -0.0033 C | tt, slow, fast | extracted (kt_int1.toml) |
-| flash threshold gain (own) | 0.9 to 1.1 | 0.987 to 1.019 | tt, slow, fast, and tt and ss at 125 C and 3.0 V | schematic |
-| flash threshold error over 20 seeds (own) | 0.5 bin | not met: 0.33, 0.66 and 0.15 bin over 19, 10 and 19 seeds | tt, slow, fast | schematic |
-| flash threshold error over 20 seeds at 125 C and 3.0 V (own) | 0.5 bin | 0.18 bin over 19 seeds (tt) and 20 seeds (ss) | tt, ss | schematic |
-| flash decision time (own) | 50 ns | 9.7 ns nominal; not met over seeds, where 10 seeds read no decision and 2 printed none | slow (nominal); tt, slow, fast (seeds) | schematic |
+| flash threshold gain (own, `signoff sim` before commit) | 0.9 to 1.1 | 0.987 to 1.019 | tt, slow, fast, and tt and ss at 125 C and 3.0 V | schematic |
+| flash threshold error over 20 seeds (own, `signoff sim` before commit) | 0.5 bin | 0.182, 0.382 and 0.200 bin | tt, slow, fast | schematic |
+| flash threshold error over 20 seeds at 125 C and 3.0 V (own, `signoff sim` before commit) | 0.5 bin | 0.230 bin (tt) and 0.212 bin (ss) | tt, ss | schematic |
+| flash decision time over 20 seeds (own, `signoff sim` before commit) | 50 ns | 11.0 ns | slow (slowest); 7.5 ns at 125 C and 3.0 V | schematic |
 | phi1 and phi2 gaps (own) | 10 to 20 ns | 12.43 to 16.97 ns | fast to slow | schematic |
 | accuracy, resolution, agreement | model | not built | | |
 
@@ -63,6 +63,11 @@ resolution, agreement and logic rows are open.
 One conversion at typical and 25 C, printing the code and the temperature:
 
     tools/install.sh && make conversion
+
+The flash alone at typical and 25 C with nominal devices (thresholds, decision time, AVDD
+current):
+
+    tools/install.sh && make flash
 
 The project's tests and `signoff run` on every configuration in signoff/:
 
@@ -104,13 +109,19 @@ device count.
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending`, which is where kaytherm is now.
 
+`make signoff` (and so `make test`) starts `signoff run` on every configuration at once:
+signoff/kaytherm.toml, whose whole-circuit runs are the longest chain, and the others at
+low priority (nice 10) on the cores that its last runs leave idle. Each run writes its log to
+build/signoff-logs/, and the logs are printed in turn once all have ended; the target fails
+if any run failed.
+
 ## Contents
 
 | folder | what it holds |
 |---|---|
 | spice/ | one block a file: kt_bias, kt_sc1, kt_ota1, kt_sc2, kt_ota2, kt_comp, kt_ladder, kt_phases, kt_logic, and the levels kt_int1, kt_int2, kt_flash, kaytherm |
 | rtl/ | kt_digital.sv (sequencer and decimator) and kt_cosim.sv, its wrapper for d_cosim |
-| benches/ | ngspice decks of the blocks (bias, OTAs, flash, offset, phases) and the whole-circuit benches (conversion, supply, wakeup, powerdown, DVDD collapse, enable and supply modes) |
+| benches/ | ngspice decks of the blocks (bias, OTAs, flash, offset, phases), the flash bench's driver (flash.py, which solves kt_bias first with flash_bias.sp) and the whole-circuit benches (conversion, supply, wakeup, powerdown, DVDD collapse, enable and supply modes) |
 | model/ | the datasheet mapping; the error model is not built yet |
 | tools/ | gm/ID and delay tables, the kt_bias temperature sweep, the first integrator's layout script (kt_ota1, kt_sc1), plots, install, the crossed corners for hand runs, the side-by-side speed run |
 | tests/ | measurement, netlist and logic tests, planted faults |

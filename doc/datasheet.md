@@ -88,24 +88,24 @@ blocks as schematics, unless the row says otherwise. The flash rows come from th
 | reference current within 1 % after EN | 1.74 us | 1.90 us | 1.54 us | 10 us |
 | AVDD trip of bias_ok, rising / falling | 2.741 / 2.651 V | 2.744 / 2.648 V | 2.738 / 2.653 V | 2.6 to 2.8 V |
 | supply monitor current | 0.37 uA | 0.26 uA | 0.60 uA | 1 uA |
-| AVDD at bias_ok and at the first integration, 20 us ramp | 2.944 V and 3.3 V, reading shift 0 C | | | 2.6 V |
+| AVDD at bias_ok and at the first integration, 10 us ramp (`signoff sim`, see doc/notes/bias-ok.md) | 3.130 V and 3.3 V, reading shift 0 C | | | 2.6 V |
 | AVDD current, EN low | 0.102 uA | 0.096 uA | 0.156 uA | 2 uA |
 | DVDD current, EN low | 0.016 uA | 0.007 uA | 0.677 uA | reported |
 | OTA1 DC gain, in the extracted kt_sc1 loop | 74.2 dB | 73.9 dB | 73.8 dB | 60 dB |
 | OTA1 phase margin, in the extracted kt_sc1 loop | 96.8 deg | 96.7 deg | 97.2 deg | 55 deg |
 | OTA2 phase margin | 87.7 deg | 87.9 deg | 87.5 deg | 55 deg |
-| flash threshold gain, least to greatest | 0.988 to 1.009 | 0.987 to 1.019 | 0.988 to 0.998 | 0.9 to 1.1 |
-| flash threshold gain at 125 C and 3.0 V | 0.988 to 1.008 | 0.987 to 1.019 | | 0.9 to 1.1 |
-| flash threshold error, nominal devices | 0.025 bin | 0.056 bin | 0.016 bin | 0.5 bin |
-| flash threshold error, worst of 20 seeds (unmet, see below) | 0.33 bin over 19 seeds | 0.66 bin over 10 seeds | 0.15 bin over 19 seeds | 0.5 bin |
-| comparator decision, 5 mV overdrive, nominal devices | 7.4 ns | 9.7 ns | 6.6 ns | 50 ns |
+| flash threshold gain, least to greatest | 0.988 to 0.998 | 0.987 to 1.019 | 0.988 to 1.009 | 0.9 to 1.1 |
+| flash threshold gain at 125 C and 3.0 V (tt, ss) | 0.988 to 1.019 | 0.987 to 1.019 | | 0.9 to 1.1 |
+| flash threshold error, nominal devices | 0.016 bin | 0.025 bin | 0.026 bin | 0.5 bin |
+| flash threshold error, worst of 20 seeds | 0.182 bin | 0.382 bin | 0.200 bin | 0.5 bin |
+| flash threshold error, worst of 20 seeds at 125 C and 3.0 V (tt, ss) | 0.230 bin | 0.212 bin | | 0.5 bin |
+| comparator decision, 5 mV overdrive, nominal devices | 7.4 ns | 9.3 ns | 6.7 ns | 50 ns |
+| comparator decision, 5 mV overdrive, slowest of 20 seeds | 8.5 ns | 11.0 ns | 7.4 ns | 50 ns |
 
-The seeded flash rows are not met. With mismatch seeds, the flash bench lost some of its
-transients ('timestep too small') and cut the clock list of its decision run, so those seeds
-gave no figure or no decision. A corrected deck, run by hand at slow over 12 seeds, showed
-that the comparators at plus and minus three bins also fail there with mismatch (no change
-of decision within two bins, or no decision at 5 mV, in 6 of the 12 seeds). These rows
-stand in signoff/pending with the seeds named.
+The flash rows come from `signoff sim signoff/kaytherm.toml flash -j 7` on the schematic,
+run on the sources of this commit before it was made (doc/notes/comparator-headroom.md,
+Mismatch seeds); the bench takes kt_bias's operating point at each corner and seed
+(doc/notes/flash-bench.md). The slowest decision at 125 C and 3.0 V over seeds is 7.5 ns.
 With the redrawn kt_sc1 extracted, the codes are 8 to 16 lower (0.21 to 0.42 C) than in the
 CI run of d3e309f at every corner and temperature, while the schematic netlists of 5daa2be
 and 9dd9fe9 read the same code at tt and 25 C (doc/notes/conversion-speed.md). The shift

@@ -132,20 +132,57 @@ Nominal runs of the flash bench with the swap (`signoff sim` with `--samples 0`,
 These match the runs without the swap, and the swap is in kt_comp. The 20-seed rows with it
 come from the sign-off run of `.ci/run`.
 
+## Linear range
+
+Seeds at slow showed the comparators at plus and minus three bins never changing decision
+within two bins of their threshold. A DC sweep of U2 with both clocks low (the preamp alone,
+kt_bias and the flash from the flash bench, `dc vd -0.8 0.8 0.005`) shows why. The table gives
+the slope of A - B against U2 where it crosses zero, for the comparators at j = -3, 0 and +3:
+
+| pairs | run | j = -3 | j = 0 | j = +3 | U2 tail VSD at ss, 125 C, 3.0 V |
+|---|---|---|---|---|---|
+| W/L 1/8 (1.2 / 9.6 um) | slow | 0.155 | 0.814 | 0.167 | 0.326 V |
+| W/L 1/8 | ss, 125 C, 3.0 V | 0.586 | 0.775 | 0.591 | |
+| W/L 1/12 (1.2 / 14.4 um) | slow | 0.302 | 0.672 | 0.312 | 0.202 V |
+| W/L 1/12 | ss, 125 C, 3.0 V | 0.538 | 0.637 | 0.540 | |
+| W/L 1/16 (1.2 / 19.2 um) | slow | 0.348 | 0.584 | 0.354 | 0.115 V |
+| W/L 1/16 | ss, 125 C, 3.0 V | 0.491 | 0.541 | 0.492 | |
+
+At ss and -40 C the tail current from kt_bias is least (it is PTAT) and the mobility highest,
+so the overdrive of the pair is least: the W/L 1/8 pair is nearly switched at three bins, its
+slope there is a fifth of that at zero, and the latch and tail mismatch divided by it moved
+the threshold by bins. With mismatch seeds 2, 5 and 8 the 1/8 pairs put the j = +-3 zero
+crossings up to 69 mV off (seed 5: -477.6 mV for -408.8 mV), the 1/12 pairs within 14 mV
+(seed 5: -422.8 and 395.3 mV).
+
+The narrower pair costs headroom hot: the U2 tail keeps 0.202 V at ss, 125 C and 3.0 V with
+1/12, against its VDSAT of 0.157 V, and 0.115 V with 1/16, which leaves the tail in triode and
+the j = +3 crossing at 415.3 mV (gain 1.016) even with nominal devices. kt_comp now has 1/12
+pairs: their zero crossings at ss, 125 C and 3.0 V lie at +-409.0 mV for 408.8 mV.
+
 ## Mismatch seeds
 
 The clean-clone CI run of 105933f ran the flash bench with 20 seeds at tt, slow and fast and
-at 125 C and 3.0 V (schematic). Many seeds gave no figure or no decision (signoff/pending).
+at 125 C and 3.0 V (schematic). Many seeds gave no figure or no decision, from faults of the
+bench (clock lists cut by `set`, reltol 1e-3, stopped transients counted), which
+doc/notes/flash-bench.md lists with their fixes. With those fixed, a hand run at slow over
+seeds 1 to 12 still failed in 7 seeds: the comparators at plus and minus three bins did not
+change decision within two bins, or did not decide at 5 mV. That was the linear range above.
 
-- The clock lists of the deck, built with `set`, grew past ngspice's limit ('too many
-  args') with 28 settle breakpoints per edge, so the decision run lost its last clock edges
-  and some comparators were never clocked (400 ns). Fix, not yet in the deck: breakpoints
-  from a separate repeating source on an unconnected node, and short clock lists.
-- The deck's own `option reltol=1e-3` overrode the header's 1e-4. At 1e-3 slow seed 8 found
-  no operating point and tt seed 4 stopped 2.2 ns after an edge; at 1e-4 both ran through.
-  Fix, not yet in the deck: keep 1e-4 (about twice the CPU) and void a stopped transient.
-- With both fixes, a hand run at slow over seeds 1 to 12 still failed in 7 seeds. The
-  comparators at plus and minus three bins did not change decision within two bins, or did
-  not decide at 5 mV, and seed 7 found no operating point. The likely cause is the 1/8 input
-  pairs chosen for headroom at 125 C, which leave too little linear range at ss and -40 C.
-  This is open: kt_comp must be resized for both corners and rerun over seeds.
+With the W/L 1/12 pairs and the present bench, `signoff sim signoff/kaytherm.toml flash -j 7`
+(schematic, seeds 1 to 20, before commit of this change) gave:
+
+| run | threshold error, worst seed | slowest decision | gain over seeds (not a row) |
+|---|---|---|---|
+| tt | 0.182 bin | 8.5 ns | 0.83 to 1.11 |
+| slow | 0.382 bin (seed 16) | 11.0 ns | 0.86 to 1.13 |
+| fast | 0.200 bin | 7.4 ns | 0.80 to 1.14 |
+| tt, 125 C, 3.0 V | 0.230 bin (seed 9) | 7.1 ns | 0.77 to 1.18 |
+| ss, 125 C, 3.0 V | 0.212 bin | 7.5 ns (seed 4) | 0.80 to 1.14 |
+
+Every seed gave its figures. At slow seed 16 kt_bias's operating point was not found, and
+the bench took the bias from its power-up transient; that run's figures came from the same
+deck, run by hand, because signoff read the ngspice error quoted in the bench's message of
+the time as a failure (the message no longer quotes it). The gain rows hold nominal devices
+only; single comparators' gains over seeds reach 0.77 and 1.18, the extremes at j = +-1,
+where a gain of 1.18 is 0.18 bin off.
