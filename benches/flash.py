@@ -108,16 +108,7 @@ def main():
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header:
-        header = out / "header.spice"
-        header.write_text(kit.header(corner))
-    cells = os.environ.get("SIGNOFF_NETLIST")
-    if not cells:
-        cells = out / "cells.spice"
-        cells.write_text("\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in LEAF_CELLS))
+    header, cells = kit.run_inputs(out, LEAF_CELLS)
     text = Path(header).read_text()
     dvdd = re.search(r"^\.param\s+dvdd\s*=\s*(\S+)", text, re.M)
     if not dvdd:

@@ -135,16 +135,7 @@ def build(folder, stop_us, avdd=None, offset=0, initial="", enable=True,
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    corner = corner_name()
-
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header:
-        header = folder / "header.spice"
-        header.write_text(kit.header(corner))
-    cells = os.environ.get("SIGNOFF_NETLIST")
-    if not cells:
-        cells = folder / "cells.spice"
-        cells.write_text("\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in LEAF_CELLS))
+    header, cells = kit.run_inputs(folder, LEAF_CELLS)
 
     text = Path(header).read_text()
     temp = re.search(r"^\.temp\s+(\S+)", text, re.M)

@@ -33,6 +33,23 @@ def header(corner):
     ]) + "\n"
 
 
+def run_inputs(folder, cells):
+    """The run's model header and leaf-cell netlist: the files that signoff names in
+    SIGNOFF_HEADER and SIGNOFF_NETLIST, or, outside signoff, files written into folder for
+    the corner in SIGNOFF_CORNER (tt if unset) and for the named cells of spice/. Written
+    files are named by absolute path, since ngspice runs in the run's own folder."""
+    folder = Path(folder).resolve()
+    header_path = os.environ.get("SIGNOFF_HEADER")
+    if not header_path:
+        header_path = folder / "header.spice"
+        header_path.write_text(header(os.environ.get("SIGNOFF_CORNER", "tt")))
+    cells_path = os.environ.get("SIGNOFF_NETLIST")
+    if not cells_path:
+        cells_path = folder / "cells.spice"
+        cells_path.write_text("\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells))
+    return header_path, cells_path
+
+
 def run(deck, folder):
     """Run one deck in batch mode in its own folder; fail loudly."""
     folder = Path(folder)

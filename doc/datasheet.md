@@ -48,7 +48,7 @@ the logic also starts clean when DVDD arrives with EN already high.
 
 | event | clock cycles | time at 1 MHz |
 |---|---|---|
-| EN to the first integration cycle | set by bias_ok, 2 synchroniser and 6 wake cycles | 9.3 us (fast), 10.3 us (tt), 12.3 us (slow) (clean-clone CI run of 105933f, wakeup bench, kt_ota1 and kt_sc1 extracted) |
+| EN to the first integration cycle | set by bias_ok, 2 synchroniser and 6 wake cycles | 9.3 us (fast), 10.3 us (tt), 12.3 us (slow) (clean-clone CI run of 9038606, wakeup bench, kt_ota1 and kt_sc1 extracted) |
 | one conversion | 65 | 65 us |
 | end of the 64th integration cycle to READY high | 3 | 3 us |
 
@@ -72,7 +72,7 @@ kt_bias, `tools/bias_sweep.py --corner tt`, drawn by `tools/plots.py`).
 
 ## Characteristics
 
-All figures are from the run of `.ci/run` on a clean clone of commit 105933f (`signoff run
+All figures are from the run of `.ci/run` on a clean clone of commit 9038606 (`signoff run
 signoff/kaytherm.toml` and `signoff run signoff/kt_int1.toml`), with kt_ota1 and kt_sc1
 extracted from their layout in every whole-circuit run and in the OTA1 rows, and the other
 blocks as schematics, unless the row says otherwise. The flash rows come from the schematic.
@@ -81,14 +81,14 @@ blocks as schematics, unless the row says otherwise. The flash rows come from th
 |---|---|---|---|---|
 | untrimmed reading error at -40, 25 and 125 C (tt) | 0.208, 0.385, 0.288 C | | | 2.5 C |
 | reading at the corner's own temperature | 24.615 C at 25 C | -40.833 C at -40 C | 125.913 C at 125 C | |
-| AVDD current converting | 116.95 uA (95.80 at -40 C, 149.59 at 125 C) | 82.37 uA | 171.29 uA | 140 uA at tt, 25 C |
+| AVDD current converting | 116.96 uA (95.81 at -40 C, 149.58 at 125 C) | 82.37 uA | 171.29 uA | 140 uA at tt, 25 C |
 | reading shift, AVDD 3.0 to 3.6 V | 0 C (24.406 C at both) | | | 0.5 C |
 | EN to the first integration cycle | 10.30 us | 12.30 us | 9.30 us | 20 us |
-| output common-mode offset of int1 / int2 after wake-up | 46.3 / 82.4 mV | 42.9 / 74.9 mV | 46.3 / 86.6 mV | |
+| output common-mode offset of int1 / int2 after wake-up | 46.4 / 82.4 mV | 42.9 / 74.9 mV | 46.4 / 86.7 mV | |
 | reference current within 1 % after EN | 1.74 us | 1.90 us | 1.54 us | 10 us |
 | AVDD trip of bias_ok, rising / falling | 2.741 / 2.651 V | 2.744 / 2.648 V | 2.738 / 2.653 V | 2.6 to 2.8 V |
 | supply monitor current | 0.37 uA | 0.26 uA | 0.60 uA | 1 uA |
-| AVDD at bias_ok and at the first integration, 10 us ramp (`signoff sim`, see doc/notes/bias-ok.md) | 3.130 V and 3.3 V, reading shift 0 C | | | 2.6 V |
+| AVDD at bias_ok and at the first integration, 10 us ramp | 3.130 V and 3.3 V, reading shift 0 C | | | 2.6 V |
 | AVDD current, EN low | 0.102 uA | 0.096 uA | 0.156 uA | 2 uA |
 | DVDD current, EN low | 0.016 uA | 0.007 uA | 0.677 uA | reported |
 | OTA1 DC gain, in the extracted kt_sc1 loop | 74.2 dB | 73.9 dB | 73.8 dB | 60 dB |
@@ -102,10 +102,10 @@ blocks as schematics, unless the row says otherwise. The flash rows come from th
 | comparator decision, 5 mV overdrive, nominal devices | 7.4 ns | 9.3 ns | 6.7 ns | 50 ns |
 | comparator decision, 5 mV overdrive, slowest of 20 seeds | 8.5 ns | 11.0 ns | 7.4 ns | 50 ns |
 
-The flash rows come from `signoff sim signoff/kaytherm.toml flash -j 7` on the schematic,
-run on the sources of this commit before it was made (doc/notes/comparator-headroom.md,
-Mismatch seeds); the bench takes kt_bias's operating point at each corner and seed
-(doc/notes/flash-bench.md). The slowest decision at 125 C and 3.0 V over seeds is 7.5 ns.
+The flash rows come from the schematic; the bench takes kt_bias's operating point at each
+corner and seed (doc/notes/flash-bench.md), and 20 seeds at tt, slow and fast and at 125 C
+and 3.0 V gave every figure. The slowest decision at 125 C and 3.0 V over seeds is 7.5 ns.
+
 With the redrawn kt_sc1 extracted, the codes are 8 to 16 lower (0.21 to 0.42 C) than in the
 CI run of d3e309f at every corner and temperature, while the schematic netlists of 5daa2be
 and 9dd9fe9 read the same code at tt and 25 C (doc/notes/conversion-speed.md). The shift

@@ -56,7 +56,7 @@ run beside it.
   The conversion bench stops at 81 us since then, because READY rises at 79.5 us at slow.
 - The ramp now rises over 10 us, to save CPU (doc/notes/conversion-speed.md, CI time). At
   0.33 V/us it still crosses the trip with EN high and bias_ok still rises below the top:
-  `signoff sim signoff/kaytherm.toml modes_ramp` at tt on the working tree before commit
+  `signoff sim signoff/kaytherm.toml modes_ramp` at tt on the sources of commit 9038606 before it was made
   (kt_ota1 and kt_sc1 extracted, the present kt_comp) gave bias_ok at 3.130 V, the first
   integration at 3.3 V and code 7236 on the ramp and beside it at the full supply, shift 0 C,
   with 1543 s of CPU for the 88 us ramp run against 2401 s for the 95 us of the 20 us ramp

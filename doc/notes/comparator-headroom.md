@@ -170,7 +170,8 @@ seeds 1 to 12 still failed in 7 seeds: the comparators at plus and minus three b
 change decision within two bins, or did not decide at 5 mV. That was the linear range above.
 
 With the W/L 1/12 pairs and the present bench, `signoff sim signoff/kaytherm.toml flash -j 7`
-(schematic, seeds 1 to 20, before commit of this change) gave:
+(schematic, seeds 1 to 20, on the sources of commit 9038606 before it was made) gave the
+table below. The clean-clone CI run of 9038606 gave the same worst figures for every row.
 
 | run | threshold error, worst seed | slowest decision | gain over seeds (not a row) |
 |---|---|---|---|
@@ -181,8 +182,9 @@ With the W/L 1/12 pairs and the present bench, `signoff sim signoff/kaytherm.tom
 | ss, 125 C, 3.0 V | 0.212 bin | 7.5 ns (seed 4) | 0.80 to 1.14 |
 
 Every seed gave its figures. At slow seed 16 kt_bias's operating point was not found, and
-the bench took the bias from its power-up transient; that run's figures came from the same
-deck, run by hand, because signoff read the ngspice error quoted in the bench's message of
-the time as a failure (the message no longer quotes it). The gain rows hold nominal devices
+the bench took the bias from its power-up transient (doc/notes/flash-bench.md). In the
+`signoff sim` run that seed's figures came from the same deck run by hand, because signoff
+read the ngspice error that the bench's message then quoted as a failure; the message no
+longer quotes it, and in the CI run of 9038606 the seed ran through signoff. The gain rows hold nominal devices
 only; single comparators' gains over seeds reach 0.77 and 1.18, the extremes at j = +-1,
 where a gain of 1.18 is 0.18 bin off.

@@ -170,20 +170,38 @@ same device count. That netlist was not timed side by side.
 
 ## CI time
 
-The clean-clone CI run of 105933f took 106 minutes on 8 cores, with 548 minutes of user CPU.
-Its last 30 minutes shared the cores with a second CI run and with flash runs by hand, so
-it would have been shorter alone, but no packing of 548 CPU minutes fits in 60 minutes on
-8 cores. What it spent:
+The clean-clone CI run of 105933f took 106 minutes on 8 cores with 548 minutes of user CPU,
+and the official run of 9b318bf 72 minutes. Since then:
 
-| runs | CPU each | note |
-|---|---|---|
-| eight whole conversions at once (six of the conversion bench, two of the supply bench) | 1567 to 1720 s | tt at 25 C runs twice, once for the rows at the corner's own temperature and once for the reading row's temperature list |
-| AVDD ramp, 95 us, with its full-supply conversion beside it | 2401 s and 1509 s | started 58 minutes in and ended the kaytherm run |
-| 105 flash runs (nominal and 20 seeds at tt, slow, fast, and at 125 C and 3.0 V at tt and ss) | about 2 minutes each | 26 minutes of the run on the cores left over |
-| wake-up, DVDD collapse, pulse, wake and power-down benches | 100 to 530 s at tt | |
+- The flash bench runs on kt_bias's operating point instead of simulating kt_bias in every
+  transient (doc/notes/flash-bench.md). It also now keeps reltol at 1e-4 and runs every
+  seed to its figures, which the earlier deck did not, so its cost went up per run where it
+  had been cut short before.
+- The AVDD ramp rises over 10 us instead of 20 us: 1543 s of CPU for the ramp run against
+  2401 s (doc/notes/bias-ok.md).
+- `make signoff` runs kt_int1's sign-off beside kaytherm's at nice 10.
+- The ramp's rows come first among the project's rows and the flash's rows last, so the
+  long whole-circuit runs start as early as the order of the rows allows and the flash's
+  105 short runs fill the cores around them.
 
-The run order follows the rows: those of the locked limits first, then the project's own.
-The ramp's rows were last among the project's, so the ramp ran alone at the end. They are
-now first among the project's rows. In the clean-clone run of 348575a the ramp started about 46
-minutes in, once the limit rows' whole-circuit runs had ended, against 58 minutes before. To reach 60 minutes, the flash bench must also cost less, because each
-of its bisection rounds simulates the bias start-up again.
+The clean-clone CI run of 9038606 (before the last of these) took 73 minutes on 8 cores, with
+535 minutes of user CPU; kt_int1 ended in SIGNOFF PASS 29 minutes in, beside kaytherm. The run
+folders of kaytherm's sign-off give (minutes from its start, CPU from the ngspice logs):
+
+| runs | CPU | from | to |
+|---|---|---|---|
+| six conversions and the supply bench's two (eight at once) | 1672 to 1799 s each, 233 min | 0 | 30 |
+| three wake-up runs, one after another on one core | 26 min | 0 | 27 |
+| AVDD ramp and its full-supply conversion | 61 min | 30 | 63 |
+| 105 flash runs | 185 min (106 s a run, against 84 s in `signoff sim -j 7` alone) | 30 | 59 |
+| DVDD collapse, no DVDD, offset, phases, pulse and wake benches | 62 min | 58 | 72 |
+
+So 60 minutes is out of reach with this set of runs: the whole-circuit runs alone take about
+370 minutes of CPU (nine conversions of 28 to 30 minutes, the ramp, three wake-ups, three
+DVDD collapses, three power-downs and the mode cases), and the flash 185, which on 8 cores is
+at least 69 minutes with perfect packing. The chain of the first eight conversions and the
+ramp is 63 minutes. Two of the nine conversions repeat another: the reading row's list of
+temperatures runs tt at 25 C again beside the corner's own run, and the ramp bench runs the
+full-supply conversion beside it. What is left to try: the flash's decision edges on fewer
+runs, or its transient at reltol 1e-3, which the earlier deck needed 1e-4 to run through and
+which would need all 105 runs compared seed by seed against 1e-4.
