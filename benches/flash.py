@@ -3,8 +3,8 @@
 
 benches/flash_bias.sp solves kt_bias with the flash at the corner and seed of the run. Its
 seven comparator currents, VCM and the ladder's enable become the sources of
-benches/flash.sp, whose one transient searches the seven thresholds and times the
-decisions. The figures are printed as 'name = number'; the comparators' own lines go to
+benches/flash.sp, whose transients search the seven thresholds by bisection, one transient
+a round, and then time the decisions. The figures are printed as 'name = number'; the comparators' own lines go to
 standard error.
 """
 import argparse

@@ -16,8 +16,8 @@ cq vrefq 0 10p
 * BIAS
 * kt_bias's outputs as its operating point left them: each comparator's current drawn out
 * of its IBIAS pin, as kt_bias's output mirror does, VCM, and the ladder's enable. kt_bias
-* itself stays out of the transient. With it in, every edge cost twice the CPU (3.3 against
-* 1.6 s at slow), since the latch kicks on the seven bias lines kept its nodes moving.
+* itself stays out of the transient: with it in, a clock edge cost 1.7 times the CPU at slow
+* (doc/notes/flash-bench.md).
 iib1 ib1 0 dc {kt_ib1}
 iib2 ib2 0 dc {kt_ib2}
 iib3 ib3 0 dc {kt_ib3}

@@ -105,8 +105,8 @@ device count, and its input pairs went from W/L 1/8 to 1/12 in 9038606, with the
 device count; the conversions of the CI run of 9038606 read the same codes as those of
 105933f at every corner and temperature.
 
-The whole `.ci/run` took 73 minutes on 8 cores for 9038606 (535 minutes of CPU), against the
-aim of 60; doc/notes/conversion-speed.md (CI time) gives where the time goes.
+The whole `.ci/run` took 73 minutes on 8 cores for 9038606 (535 minutes of CPU) and 77 for
+8143b8c (598), against the aim of 60; doc/notes/conversion-speed.md (CI time) gives where the time goes.
 
 ## Sign-off
 

@@ -196,6 +196,10 @@ folders of kaytherm's sign-off give (minutes from its start, CPU from the ngspic
 | 105 flash runs | 185 min (106 s a run, against 84 s in `signoff sim -j 7` alone) | 30 | 59 |
 | DVDD collapse, no DVDD, offset, phases, pulse and wake benches | 62 min | 58 | 72 |
 
+The clean-clone CI run of 8143b8c, with the flash's rows last, took 77 minutes with 598
+minutes of user CPU: every run cost more than in the run of 9038606 (the conversions 188
+against 175 minutes of CPU in all), so the two runs do not show what the order gained.
+
 So 60 minutes is out of reach with this set of runs: the whole-circuit runs alone take about
 370 minutes of CPU (nine conversions of 28 to 30 minutes, the ramp, three wake-ups, three
 DVDD collapses, three power-downs and the mode cases), and the flash 185, which on 8 cores is

@@ -56,8 +56,10 @@ One run at slow with nominal devices and the present kt_comp (W/L 1/12 pairs), o
 | one transient a round on kt_bias's operating point, 4.3 mV, decision edges on the line under test (the present bench) | 4 rounds of 7 + 15 | 63 to 138 s, 84 s on average, over the 105 runs of the flash rows with 7 at once |
 
 The time points crowd the 90 ns after each edge, where the latches regenerate and settle.
-kt_bias in the transient roughly doubled the cost of an edge, because the latch kicks on its
-seven output lines kept its nodes moving. Its operating point carries what finding 28 is
+kt_bias in the transient made an edge cost 1.7 times as much (3.3 s against 2.0 s at slow, from
+the second and third rows; the third includes the bias run). kt_bias adds 99 PSP103 devices to
+the 264 of the flash and its loads. Whether it also held the step down after the edges was not
+traced. Its operating point carries what finding 28 is
 about, the currents and VCM that set the tail headroom; the transient keeps each comparator's
 own bias diode and tail, fed by an ideal sink of the same current. The two decks draw their
 mismatch separately, so within a seed the flash's devices in the transient are not the draw
