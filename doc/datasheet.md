@@ -128,7 +128,7 @@ the first conversion at tt and 125 C (CI run of commit b63e42d, schematic, drawn
 - At 4 uA and 125 C the sensing pair's VBE is about 0.58 V, below the 0.65 V that the kit's
   HBT model names as the lower edge of its fitted range. The readings at 125 C rest on the
   model outside that range.
-- Only the flash threshold error includes device mismatch. The other transistor benches run
+- Only the flash rows (threshold error and decision time) include device mismatch. The other transistor benches run
   without mismatch seeds until the error model takes block runs per seed.
 - Only the first integrator is drawn. The other blocks carry the wire loads estimated in
   their schematics, and no wire resistance is extracted.

@@ -136,7 +136,8 @@ come from the sign-off run of `.ci/run`.
 
 Seeds at slow showed the comparators at plus and minus three bins never changing decision
 within two bins of their threshold. A DC sweep of U2 with both clocks low (the preamp alone,
-kt_bias and the flash from the flash bench, `dc vd -0.8 0.8 0.005`) shows why. The table gives
+kt_bias and the flash from the flash bench, `dc vd -0.8 0.8 0.005`, schematic, run by hand
+on the sources of 9038606 before it was made, with the pair sizes below) shows why. The table gives
 the slope of A - B against U2 where it crosses zero, for the comparators at j = -3, 0 and +3:
 
 | pairs | run | j = -3 | j = 0 | j = +3 | U2 tail VSD at ss, 125 C, 3.0 V |
