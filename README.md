@@ -126,7 +126,7 @@ if any run failed.
 |---|---|
 | spice/ | one block a file: kt_bias, kt_sc1, kt_ota1, kt_sc2, kt_ota2, kt_comp, kt_ladder, kt_phases, kt_logic, and the levels kt_int1, kt_int2, kt_flash, kaytherm |
 | rtl/ | kt_digital.sv (sequencer and decimator) and kt_cosim.sv, its wrapper for d_cosim |
-| benches/ | ngspice decks of the blocks (bias, OTAs, flash, offset, phases), the flash bench's driver (flash.py, which solves kt_bias first with flash_bias.sp) and the whole-circuit benches (conversion, supply, wakeup, powerdown, DVDD collapse, enable and supply modes) |
+| benches/ | ngspice decks of the blocks (bias, OTAs, flash, offset, phases), the flash bench's driver (flash.py, which solves kt_bias first with flash_bias.sp), the residue read (residue.py, with the logic's requests from logic_levels.sv in Icarus) and the whole-circuit benches (conversion, supply, wakeup, powerdown, DVDD collapse, enable and supply modes) |
 | model/ | the datasheet mapping; the error model is not built yet |
 | tools/ | gm/ID and delay tables, the kt_bias temperature sweep, the first integrator's layout script (kt_ota1, kt_sc1), plots, install, the crossed corners for hand runs, the side-by-side speed run |
 | tests/ | measurement, netlist and logic tests, planted faults |
