@@ -186,6 +186,13 @@ def worst(errors):
     return max(errors, key=abs)
 
 
+def least_margin(results):
+    """The smallest distance of U2 from a threshold over the conversions, in bins."""
+    if not results:
+        raise measure.MeasureError("no conversion to judge")
+    return min(result["margin"] for result in results)
+
+
 SAVES = ["v(u2p)", "v(u2n)", "v(vrefq)"] + [f"v(c{k})" for k in range(1, 8)]
 
 
@@ -342,8 +349,8 @@ def main():
               f"{result['u2'] * 1e3:.1f} mV ({result['margin']:.2f} bin from a threshold), "
               f"count {result['count']} where {result['expected']} is due", file=sys.stderr)
     print(f"count_error = {worst([result['count'] - result['expected'] for result in results])}")
-    print(f"margin_bins = {min(result['margin'] for result in results):.3f}")
-    print(f"u2_cleared_mv = {cleared * 1e3:.2f}")
+    print(f"margin_bins = {least_margin(results):.3f}")
+    print(f"u2_cleared_mv = {cleared * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -341,3 +341,9 @@ kt_sc1 was read net by net, and the whole-circuit deck was profiled at tt.
      - low
      - Each row says what was and was not run.
      - ``signoff/pending``, read row by row.
+   * - 36
+     - The flash strobed in I63 on U2 as I62 left it, and comparator 4 decided on a
+       cleared int2.
+     - high
+     - FL for the cycle after I63, whose reset waits for its falling edge.
+     - Row residue_count (benches/residue.py).

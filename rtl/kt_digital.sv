@@ -46,9 +46,11 @@ module kt_digital (
     logic [10:0] sum2;       // SS
     logic [2:0]  ones;       // flash thermometer count r
     logic [1:0]  publish;    // load code, then raise ready
+    logic        rst_request; // integrator reset, in whole cycles
+    logic        integrated;  // set on a falling edge while the cycle integrates
 
-    wire integrating = run && !rst;
-    wire resetting   = run && rst && wake == WAKE;
+    wire integrating = run && !rst_request;
+    wire resetting   = run && rst_request && wake == WAKE;
     wire starting    = resetting || (run && wake == WAKE - 1);
 
     // CHOPPER
@@ -67,10 +69,20 @@ module kt_digital (
                              + $signed({1'b0, ones, 3'b000}) + $signed(offset) - 17'sd4124;
     wire [13:0] result = total < 0 ? '0 : total > CODE_MAX ? 14'(CODE_MAX) : total[13:0];
 
+    // RESET AFTER A CONVERSION
+    // All seven comparators read U2 on the edge that ends I63, so the reset that follows
+    // waits for the falling edge. rst changes on one clock edge at a time, so it has no
+    // glitch. The wake reset starts with run, as the CMFB preset needs it.
+    always_ff @(negedge clk or negedge reset_n)
+        if (!reset_n) integrated <= 1'b0;
+        else          integrated <= integrating;
+
+    assign rst = rst_request && !integrated;
+
     // SEQUENCE
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            {run, rst, pre, vz, fl, chop} <= '0;
+            {run, rst_request, pre, vz, fl, chop} <= '0;
             wake    <= '0;
             cycle   <= '0;
             sum     <= '0;
@@ -85,9 +97,9 @@ module kt_digital (
 
             run <= 1'b1;
             pre <= !run;
-            rst <= !(starting || (integrating && cycle != 6'd63));
-            vz  <= starting;
-            fl  <= integrating && cycle == 6'd62;
+            rst_request <= !(starting || (integrating && cycle != 6'd63));
+            vz          <= starting;
+            fl          <= integrating && cycle == 6'd63;
 
             if (run && wake != WAKE)
                 wake <= wake + 3'd1;

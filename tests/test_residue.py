@@ -178,6 +178,13 @@ def test_worst_of_nothing_fails():
         residue.worst([])
 
 
+@pytest.mark.parametrize("margins", [(0.47, 0.43), (0.43, 0.47)])
+def test_least_margin_in_both_orders(margins):
+    assert residue.least_margin([{"margin": value} for value in margins]) == 0.43
+    with pytest.raises(measure.MeasureError):
+        residue.least_margin([])
+
+
 def waves(u2_ends, counts, cleared=0.004):
     """Waves for two conversions read at positions 6 and 10: U2 holds each end value through
     the read cycle, and the comparators hold their outputs over the read's falling edge."""

@@ -154,7 +154,7 @@ KNOWN_ANSWERS = {
 }
 FIRST_READY_EDGE = 76           # en and bias_ok rise after edge 0
 CONVERSION_EDGES = CYCLES + 1
-TRACE = re.compile(r"(\d+) ([01]) ([01]) ([01]) ([01]) ([01]) ([01]) ([01]) ([01]) ([01]) (\d+)")
+TRACE = re.compile(r"(\d+)" + r" ([01])" * 10 + r" (\d+)")
 
 
 def test_known_answers_are_consistent():
@@ -198,28 +198,29 @@ def test_known_answers(known_answers):
     assert values["failures"] == 0
     assert values["cases"] == len(KNOWN_ANSWERS)
 
-    published = [row[10] for previous, row in zip(rows, rows[1:]) if row[9] and not previous[9]]
+    published = [row[11] for previous, row in zip(rows, rows[1:]) if row[10] and not previous[10]]
     assert published == [case[5] for case in KNOWN_ANSWERS.values()]
 
 
 def test_sequence_phases(known_answers):
     _, _, rows = known_answers
     signals = {name: [row[index] for row in rows]
-               for index, name in enumerate(["edge", "en", "bias_ok", "run", "rst", "pre", "vz", "fl", "chop",
-                                             "ready"])}
+               for index, name in enumerate(["edge", "en", "bias_ok", "run", "rst", "rst_late", "pre", "vz", "fl",
+                                             "chop", "ready"])}
     start = signals["run"].index(1)
     integration = start + 6
     assert start == 3, "the reset synchroniser takes two edges"
     assert [edge for edge, level in enumerate(signals["pre"]) if level] == [start]
-    assert all(signals["rst"][start:integration])
+    assert all(signals["rst"][start:integration]) and all(signals["rst_late"][start:integration])
     assert not signals["rst"][integration]
 
     for conversion in range(len(KNOWN_ANSWERS)):
         first = integration + conversion * CONVERSION_EDGES
         assert signals["vz"][first] and not signals["vz"][first + 1]
-        assert not any(signals["rst"][first:first + CYCLES])
-        assert [signals["fl"][edge] for edge in range(first + CYCLES - 2, first + CYCLES + 1)] == [0, 1, 0]
-        assert signals["rst"][first + CYCLES]
+        assert not any(signals["rst"][first:first + CYCLES] + signals["rst_late"][first:first + CYCLES])
+        # the flash reads U2 after I63, and the reset waits for that cycle's falling edge
+        assert [signals["fl"][edge] for edge in range(first + CYCLES - 1, first + CYCLES + 2)] == [0, 1, 0]
+        assert not signals["rst"][first + CYCLES] and signals["rst_late"][first + CYCLES]
         # + - - + from the first integration cycle, straight in the reset cycles
         assert signals["chop"][first:first + CYCLES] == [0, 1, 1, 0] * (CYCLES // 4)
         assert not signals["chop"][first - 1] and not signals["chop"][first + CYCLES]

@@ -98,31 +98,33 @@ module tb_kt_digital;
     endtask
 
     // ANALOG MODEL
-    // Comparators decide 20 ns after each rising edge. Bits that the logic must
-    // ignore are random, so that a wrong sample shows.
+    // Comparators decide 20 ns after each rising edge. The flash fires with the middle
+    // comparator in the cycle that starts with FL high, as kt_phases latches FL before
+    // phase one. Bits that the logic must ignore are random, so that a wrong sample shows.
     int          current = -1;
     int          next_case = 0;
     int          cycle_index;
-    logic        last_fl = 1'b0;
     logic [13:0] expected [$];
 
     task automatic decide;
         comp = 7'($urandom(seed));
-        if (run && vz) begin
-            current = next_case < case_count ? next_case : -1;
-            next_case++;
-            cycle_index = 0;
-        end else if (run && !rst)
-            cycle_index++;
+        if (run && fl) begin
+            if (current >= 0) begin
+                comp = case_flash[current];
+                offset = case_offset[current];
+                expected.push_back(case_code[current]);
+            end
+        end else begin
+            if (run && vz) begin
+                current = next_case < case_count ? next_case : -1;
+                next_case++;
+                cycle_index = 0;
+            end else if (run && !rst)
+                cycle_index++;
 
-        if (run && !rst && current >= 0)
-            comp[3] = case_bits[current][cycle_index];
-        else if (run && rst && last_fl && current >= 0) begin
-            comp = case_flash[current];
-            offset = case_offset[current];
-            expected.push_back(case_code[current]);
+            if (run && !rst && current >= 0)
+                comp[3] = case_bits[current][cycle_index];
         end
-        last_fl = fl;
     endtask
 
     // OUTPUT RULES
@@ -173,17 +175,21 @@ module tb_kt_digital;
     end
 
     // TRACE
+    // One line a cycle. rst can change on the falling edge, so it is given for both halves.
     int edge_count = -1;
 
     // Icarus misreads $isunknown on a concatenation, so the outputs are gathered first.
     always @(negedge clk) begin
         logic [20:0] outputs;
+        logic        rst_first;
 
         if (edge_count >= 0) begin
-            $fdisplay(trace_file, "%0d %b %b %b %b %b %b %b %b %b %0d", edge_count, en, bias_ok,
-                      run, rst, pre, vz, fl, chop, ready, code);
+            rst_first = rst;
+            #1;
+            $fdisplay(trace_file, "%0d %b %b %b %b %b %b %b %b %b %b %0d", edge_count, en, bias_ok,
+                      run, rst_first, rst, pre, vz, fl, chop, ready, code);
             outputs = {code, ready, run, rst, pre, vz, fl, chop};
-            if ($isunknown(outputs))
+            if ($isunknown(outputs) || $isunknown(rst_first))
                 fail("unknown output bit");
         end
     end
@@ -208,9 +214,9 @@ module tb_kt_digital;
                     bias_ok = step_bias_ok[s];
                 end
         end
-        // The last trace line is written on this falling edge, so the file closes just after it.
+        // The last trace line is written 1 ns after this falling edge, so the file closes after it.
         @(negedge clk);
-        #1 $fclose(trace_file);
+        #2 $fclose(trace_file);
 
         $display("cases = %0d", checked);
         $display("failures = %0d", failures);

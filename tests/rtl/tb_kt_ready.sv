@@ -35,15 +35,16 @@ module tb_kt_ready;
         return 7'((8'd1 << ones) - 8'd1);
     endfunction
 
+    // The flash fires in the cycle that starts with FL high.
     always @(posedge clk) begin
         #20;
         if (run && vz) begin
             conversion++;
             cycle_index = 0;
-        end else if (run && !rst)
+        end else if (run && !rst && !fl)
             cycle_index++;
 
-        if (run && !rst)
+        if (run && !rst && !fl)
             comp = {3'b000, loop_bit(cycle_index), 3'b000};
         else
             comp = flash(conversion % 8);

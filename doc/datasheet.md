@@ -32,7 +32,9 @@ AVDD drops below the falling trip (2.65 V), so no integration runs below the sup
 The logic synchronises bias_ok and counts six wake cycles. In the first of
 them the CMFB caps of both integrators are preset, and the last is the first conversion's
 reset cycle. A conversion is one reset cycle and 64 integration cycles, and conversions
-repeat every 65 cycles while EN is high.
+repeat every 65 cycles while EN is high. All seven comparators read the second integrator
+on the edge that ends the 64th integration cycle, and the integrators are reset from the
+falling edge of the cycle that follows.
 
 READY falls while the result is computed. CODE keeps the old word for one cycle after READY
 falls, the new word is written on the next edge, and READY rises one cycle after that.
