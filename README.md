@@ -38,7 +38,7 @@ LVS in that run, and `signoff run signoff/kt_int1.toml` ended in SIGNOFF PASS (D
 | EN to the first integration cycle | 20 us | 9.30 to 12.30 us | fast to slow | first integrator extracted |
 | reference current within 1 % after EN | 10 us | 1.90 us | slow | schematic |
 | AVDD current, EN low | 2 uA | 0.156 uA | fast | first integrator extracted |
-| DVDD current, EN low (reported) | none | 0.677 uA | fast | first integrator extracted |
+| DVDD current, EN low (reported) (without kt_digital's gates, which run as RTL) | none | 0.677 uA | fast | first integrator extracted |
 | OTA1 DC gain | 60 dB | 73.8 dB | fast | in the extracted kt_sc1 loop |
 | OTA1 phase margin | 55 deg | 96.7 deg | slow | in the extracted kt_sc1 loop |
 | OTA2 phase margin | 55 deg | 87.5 deg | fast | schematic |
@@ -52,7 +52,7 @@ LVS in that run, and `signoff run signoff/kt_int1.toml` ended in SIGNOFF PASS (D
 | flash threshold error over 20 seeds at 125 C and 3.0 V (own) | 0.5 bin | 0.230 bin (tt) and 0.212 bin (ss) | tt, ss | schematic |
 | flash decision time over 20 seeds (own) | 50 ns | 11.0 ns | slow (slowest); 7.5 ns at 125 C and 3.0 V | schematic |
 | phi1 and phi2 gaps (own) | 10 to 20 ns | 12.43 to 16.97 ns | fast to slow | schematic |
-| accuracy, resolution, agreement | model | not built | | |
+| accuracy, resolution, agreement | model | not built; accuracy already missed by kt_bias with mismatch seeds | | |
 
 Rows that are not met or not built yet stand in `signoff/pending`, which CI prints. The
 model, the logic's signoff benches and its flow are not built yet, so the accuracy,

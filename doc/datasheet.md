@@ -92,7 +92,7 @@ blocks as schematics, unless the row says otherwise. The flash rows come from th
 | supply monitor current | 0.37 uA | 0.26 uA | 0.60 uA | 1 uA |
 | AVDD at bias_ok and at the first integration, 10 us ramp | 3.130 V and 3.3 V, reading shift 0 C | | | 2.6 V |
 | AVDD current, EN low | 0.102 uA | 0.096 uA | 0.156 uA | 2 uA |
-| DVDD current, EN low | 0.016 uA | 0.007 uA | 0.677 uA | reported |
+| DVDD current, EN low (without kt_digital's gates, which run as RTL) | 0.016 uA | 0.007 uA | 0.677 uA | reported |
 | OTA1 DC gain, in the extracted kt_sc1 loop | 74.2 dB | 73.9 dB | 73.8 dB | 60 dB |
 | OTA1 phase margin, in the extracted kt_sc1 loop | 96.8 deg | 96.7 deg | 97.2 deg | 55 deg |
 | OTA2 phase margin | 87.7 deg | 87.9 deg | 87.5 deg | 55 deg |
@@ -131,6 +131,7 @@ the first conversion at tt and 125 C (CI run of commit b63e42d, schematic, drawn
   HBT model names as the lower edge of its fitted range. The readings at 125 C rest on the
   model outside that range.
 - Only the flash rows (threshold error and decision time) include device mismatch. The other transistor benches run
-  without mismatch seeds until the error model takes block runs per seed.
+  without mismatch seeds until the error model takes block runs per seed. With mismatch seeds, kt_bias alone already
+  misses the 2.5 C accuracy limit after a one-point trim at ss, tt and ff.
 - Only the first integrator is drawn. The other blocks carry the wire loads estimated in
   their schematics, and no wire resistance is extracted.
