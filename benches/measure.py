@@ -1,11 +1,28 @@
 """Waveform measurements of the whole-circuit benches."""
+from pathlib import Path
+
 import numpy as np
 
 CODE_BITS = 14
 
 
-class MeasureError(Exception):
+class MeasureError(ValueError):
     """A waveform that cannot give the figure asked for."""
+
+
+def load_waves(path, names):
+    """Vectors of an ngspice wrdata file by name, and their time; a missing file or a
+    wrong column count fails."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path} holds {data.shape[1]} columns, not {2 * len(names)}")
+    waves = {"time": data[:, 0]}
+    for k, name in enumerate(names):
+        waves[name] = data[:, 2 * k + 1]
+    return waves
 
 
 def crossings(time, wave, level, rising=True):

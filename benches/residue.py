@@ -8,8 +8,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import whole  # noqa: E402
@@ -315,20 +313,6 @@ def build(folder, kept, reads):
         step_limit=whole.QUIET_STEP_NS if step_guide else whole.STEP_LIMIT_NS)
 
 
-def simulate(deck, folder):
-    kit.run(deck, folder)
-    wave = Path(folder) / "wave.txt"
-    if not wave.exists():
-        raise BenchError(f"{wave} was not written")
-    data = np.loadtxt(wave)
-    if data.ndim != 2 or data.shape[1] != 2 * len(SAVES):
-        raise BenchError(f"{wave} does not hold {len(SAVES)} vectors")
-    waves = {"time": data[:, 0]}
-    for k, name in enumerate(SAVES):
-        waves[name] = data[:, 2 * k + 1]
-    return waves
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/residue"))
@@ -339,7 +323,8 @@ def main():
 
     try:
         kept, reads = plan(cycles_from(logic_levels(out)))
-        waves = simulate(build(out, kept, reads), out)
+        kit.run(build(out, kept, reads), out)
+        waves = measure.load_waves(out / "wave.txt", SAVES)
         results, cleared = evaluate(waves, reads, dvdd)
     except (BenchError, measure.MeasureError, RuntimeError) as error:
         sys.exit(f"residue bench failed: {error}")

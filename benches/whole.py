@@ -10,7 +10,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
 import kit  # noqa: E402
+import measure  # noqa: E402
 
 LEAF_CELLS = ("kt_bias", "kt_sc1", "kt_ota1", "kt_sc2", "kt_ota2", "kt_comp", "kt_ladder", "kt_phases")
 LEVELS = ("kt_logic", "kt_int1", "kt_int2", "kt_flash", "kaytherm")
@@ -235,13 +237,9 @@ def simulate(deck):
             run.kill()
             run.wait()
             raise
-    wave = folder / "wave.txt"
-    if run.returncode != 0 or not wave.exists():
+    if run.returncode != 0:
         raise SystemExit(f"ngspice failed, see {folder / 'ngspice.log'}")
-    data = np.loadtxt(wave)
-    if data.ndim != 2 or data.shape[1] != 2 * len(SAVES):
-        raise SystemExit(f"{wave} does not hold {len(SAVES)} vectors")
-    waves = {"time": data[:, 0]}
-    for k, name in enumerate(SAVES):
-        waves[name] = data[:, 2 * k + 1]
-    return waves
+    try:
+        return measure.load_waves(folder / "wave.txt", SAVES)
+    except ValueError as error:
+        raise SystemExit(f"{error}, see {folder / 'ngspice.log'}") from None

@@ -210,3 +210,22 @@ def test_run_cost_garbled_or_repeated_fails():
         whole.run_cost(text + "Transient timepoints = 5\n")
     with pytest.raises(ValueError):
         whole.run_cost(text.replace("= 2891.53", "= 0"))
+
+
+def test_load_waves_reads_pairs(tmp_path):
+    wave = tmp_path / "wave.txt"
+    wave.write_text("0 1 0 2\n1e-9 3 1e-9 4\n")
+    waves = measure.load_waves(wave, ["v(a)", "v(b)"])
+    assert list(waves["v(b)"]) == [2, 4] and list(waves["v(a)"]) == [1, 3] and list(waves["time"]) == [0, 1e-9]
+
+
+def test_load_waves_wrong_count_missing_or_garbled_fails(tmp_path):
+    wave = tmp_path / "wave.txt"
+    wave.write_text("0 1 0 2\n1e-9 3 1e-9 4\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load_waves(wave, ["v(a)"])
+    with pytest.raises(measure.MeasureError):
+        measure.load_waves(tmp_path / "none.txt", ["v(a)"])
+    wave.write_text("0 1\n1e-9 x\n")
+    with pytest.raises(ValueError):
+        measure.load_waves(wave, ["v(a)"])

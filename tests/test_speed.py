@@ -94,15 +94,6 @@ def test_largest_difference_in_both_orders():
         speed.largest_difference(first, second[:2])
 
 
-def test_load_waves_reads_pairs_and_refuses_a_wrong_column_count(tmp_path):
-    wave = tmp_path / "wave.txt"
-    wave.write_text("0 1 0 2\n1e-9 3 1e-9 4\n")
-    waves = speed.load_waves(wave, ["v(a)", "v(b)"])
-    assert list(waves["v(b)"]) == [2, 4] and list(waves["time"]) == [0, 1e-9]
-    with pytest.raises(ValueError):
-        speed.load_waves(wave, ["v(a)"])
-
-
 def test_saved_vectors_of_the_work_tree():
     names = speed.saved(speed.ROOT)
     assert names[0] == "v(ready)" and "v(xdut.u2n)" in names and "v(code13)" in names

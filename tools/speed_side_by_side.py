@@ -47,17 +47,6 @@ def printed(output, name):
 SAMPLE_BEFORE_NS = 2   # U1 and U2 are read this long before each rising CLK edge
 
 
-def load_waves(path, names):
-    """Columns of an ngspice wrdata file by vector name."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * len(names):
-        raise ValueError(f"{path} holds {data.shape[1]} columns, not {2 * len(names)}")
-    waves = {"time": data[:, 0]}
-    for k, name in enumerate(names):
-        waves[name] = data[:, 2 * k + 1]
-    return waves
-
-
 def saved(tree):
     """The vectors that a tree's whole-circuit deck writes, in order."""
     source = (tree / "benches" / "whole.py").read_text()
@@ -157,7 +146,7 @@ def main():
         if status != 0:
             sys.exit(f"{name}: the conversion failed, see {folder / 'conversion.log'}")
         rows = data_rows((folder / "run" / "ngspice.log").read_text())
-        waves = load_waves(folder / "run" / "wave.txt", saved(trees[name]))
+        waves = whole.measure.load_waves(folder / "run" / "wave.txt", saved(trees[name]))
         results[name] = dict(code=printed(output, "code"), reading=printed(output, "reading_c"),
                              iavdd=printed(output, "iavdd_ua"), cpu=usage.ru_utime + usage.ru_stime,
                              points=rows / stop_us((trees[name] / "benches" / "conversion.py").read_text()),
