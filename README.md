@@ -18,40 +18,45 @@ datasheet's mapping turns it into degrees.
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit 9038606 with an
+The figures below come from the run of `.ci/run` on a clean clone of commit b013510 with an
 empty HOME (`signoff run` on signoff/kaytherm.toml and signoff/kt_int1.toml). In every
 whole-circuit run of it, kt_ota1 and kt_sc1 are extracted from their layout (capacitance
 only) and the other blocks are schematics with estimated wire loads. The flash rows come
 from the schematic, with 20 mismatch seeds where the row says so.
 
 The drawn first integrator (kt_ota1 and kt_sc1, from `tools/layout_int1.py`) passes DRC and
-LVS in that run, and `signoff run signoff/kt_int1.toml` ended in SIGNOFF PASS (DRC clean, LVS matched, every row met on the extracted kt_sc1).
+LVS in that run, and `signoff run signoff/kt_int1.toml` ended in SIGNOFF PASS (DRC clean, LVS
+matched, both OTA1 rows met on the extracted kt_sc1). Its own offset row was not measured at
+slow in that run, where the offset run at nice 10 had not finished within its 30 minutes.
+A whole-circuit run started by hand shared the 8 cores for the first 35 minutes of that CI
+run.
 
 | row | limit | result | where | view |
 |---|---|---|---|---|
-| untrimmed reading error | 2.5 C | 0.208 C (-40.208 C read) | tt, -40 C | first integrator extracted |
-| untrimmed reading error | 2.5 C | 0.385 C (24.615 C read) | tt, 25 C | first integrator extracted |
-| untrimmed reading error | 2.5 C | 0.288 C (125.288 C read) | tt, 125 C | first integrator extracted |
-| reading at the other corners (agreement row, model not built) | | -40.833 C at -40 C; 125.913 C at 125 C | slow; fast | first integrator extracted |
-| AVDD current converting | 140 uA | 116.96 uA | tt, 25 C | first integrator extracted |
-| reading shift, AVDD 3.0 to 3.6 V | 0.5 C | 0 C (24.406 C at both, the same code) | tt | first integrator extracted |
+| untrimmed reading error | 2.5 C | 0.001 C (-39.999 C read) | tt, -40 C | first integrator extracted |
+| untrimmed reading error | 2.5 C | 0.594 C (24.406 C read) | tt, 25 C | first integrator extracted |
+| untrimmed reading error | 2.5 C | 0.129 C (124.871 C read) | tt, 125 C | first integrator extracted |
+| reading at the other corners (agreement row, model not built) | | -40.625 C at -40 C; 126.121 C at 125 C | slow; fast | first integrator extracted |
+| AVDD current converting | 140 uA | 116.92 uA | tt, 25 C | first integrator extracted |
+| reading shift, AVDD 3.0 to 3.6 V | 0.5 C | 0.417 C (24.615 C at 3.0 V, 24.198 C at 3.6 V) | tt | first integrator extracted |
 | EN to the first integration cycle | 20 us | 9.30 to 12.30 us | fast to slow | first integrator extracted |
 | reference current within 1 % after EN | 10 us | 1.90 us | slow | schematic |
-| AVDD current, EN low | 2 uA | 0.156 uA | fast | first integrator extracted |
+| AVDD current, EN low | 2 uA | 0.155 uA | fast | first integrator extracted |
 | DVDD current, EN low (reported) (without kt_digital's gates, which run as RTL) | none | 0.677 uA | fast | first integrator extracted |
 | OTA1 DC gain | 60 dB | 73.8 dB | fast | in the extracted kt_sc1 loop |
 | OTA1 phase margin | 55 deg | 96.7 deg | slow | in the extracted kt_sc1 loop |
 | OTA2 phase margin | 55 deg | 87.5 deg | fast | schematic |
-| one conversion's CPU (plan, 30 minutes) | 1800 s | 1672 to 1799 s, eight at once beside kt_int1's sign-off | all conversions | first integrator extracted |
+| one conversion's CPU (plan, 30 minutes) | 1800 s | 1953 to 2313 s, eight at once beside kt_int1's sign-off and a whole-circuit run started by hand (pending row conversion-cpu) | all conversions | first integrator extracted |
 | AVDD trip of bias_ok, rising and falling (own) | 2.6 to 2.8 V | 2.738 to 2.744 V and 2.648 to 2.653 V | tt, slow, fast | schematic |
 | supply monitor current (own) | 1 uA | 0.60 uA | fast | schematic |
 | AVDD at bias_ok and at the first integration on a 10 us ramp (own) | 2.6 V | 3.130 V and 3.3 V, reading shift 0 C | tt | first integrator extracted |
-| first integrator offset, chopped (own) | none | -0.0027 to -0.0033 C | tt, slow, fast | extracted (kt_int1.toml) |
+| first integrator offset, chopped (own) | none | -0.0028 C (tt), -0.0033 C (fast), not measured at slow (see above) | tt, fast | extracted (kt_int1.toml) |
 | flash threshold gain (own) | 0.9 to 1.1 | 0.987 to 1.019 | tt, slow, fast, and tt and ss at 125 C and 3.0 V | schematic |
 | flash threshold error over 20 seeds (own) | 0.5 bin | 0.182, 0.382 and 0.200 bin | tt, slow, fast | schematic |
 | flash threshold error over 20 seeds at 125 C and 3.0 V (own) | 0.5 bin | 0.230 bin (tt) and 0.212 bin (ss) | tt, ss | schematic |
 | flash decision time over 20 seeds (own) | 50 ns | 11.0 ns | slow (slowest); 7.5 ns at 125 C and 3.0 V | schematic |
 | phi1 and phi2 gaps (own) | 10 to 20 ns | 12.43 to 16.97 ns | fast to slow | schematic |
+| seven-comparator count less the count of U2 after the last integration cycle, two conversions (own, binding) | 0 | 0 (U2 0.43 bin or more from a threshold) | tt, slow, fast | schematic |
 | accuracy, resolution, agreement | model | not built; accuracy already missed by kt_bias with mismatch seeds | | |
 
 Rows that are not met or not built yet stand in `signoff/pending`, which CI prints. The
@@ -103,10 +108,16 @@ instants and the differences between the runs are in doc/notes/conversion-speed.
 comparator's hold-latch gates were swapped after 9dd9fe9 (commit 105933f), with the same
 device count, and its input pairs went from W/L 1/8 to 1/12 in 9038606, with the same
 device count; the conversions of the CI run of 9038606 read the same codes as those of
-105933f at every corner and temperature.
+105933f at every corner and temperature. Since commit 3b626c1 all seven comparators read U2
+after the 64th integration cycle (doc/notes/residue-read.md). Against the CI run of
+9038606, the CI run of b013510 read 8 codes (one bin, 0.21 C) higher at tt and -40 C, at
+slow, at fast and at 3.0 V, 8 codes lower at tt and 25 C and at 3.6 V, and 16 lower at tt
+and 125 C.
 
-The whole `.ci/run` took 73 minutes on 8 cores for 9038606 (535 minutes of CPU) and 77 for
-8143b8c (598), against the aim of 60; doc/notes/conversion-speed.md (CI time) gives where the time goes.
+The whole `.ci/run` took 73 minutes on 8 cores for 9038606 (535 minutes of CPU), 77 for
+8143b8c (598) and 82 for b013510, whose first 35 minutes shared the cores with a
+whole-circuit run started by hand, against the aim of 60; doc/notes/conversion-speed.md
+(CI time) gives where the time goes.
 
 ## Sign-off
 

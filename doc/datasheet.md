@@ -74,24 +74,24 @@ kt_bias, `tools/bias_sweep.py --corner tt`, drawn by `tools/plots.py`).
 
 ## Characteristics
 
-All figures are from the run of `.ci/run` on a clean clone of commit 9038606 (`signoff run
+All figures are from the run of `.ci/run` on a clean clone of commit b013510 (`signoff run
 signoff/kaytherm.toml` and `signoff run signoff/kt_int1.toml`), with kt_ota1 and kt_sc1
 extracted from their layout in every whole-circuit run and in the OTA1 rows, and the other
 blocks as schematics, unless the row says otherwise. The flash rows come from the schematic.
 
 | characteristic | tt | slow | fast | limit |
 |---|---|---|---|---|
-| untrimmed reading error at -40, 25 and 125 C (tt) | 0.208, 0.385, 0.288 C | | | 2.5 C |
-| reading at the corner's own temperature | 24.615 C at 25 C | -40.833 C at -40 C | 125.913 C at 125 C | |
-| AVDD current converting | 116.96 uA (95.81 at -40 C, 149.58 at 125 C) | 82.37 uA | 171.29 uA | 140 uA at tt, 25 C |
-| reading shift, AVDD 3.0 to 3.6 V | 0 C (24.406 C at both) | | | 0.5 C |
+| untrimmed reading error at -40, 25 and 125 C (tt) | 0.001, 0.594, 0.129 C | | | 2.5 C |
+| reading at the corner's own temperature | 24.406 C at 25 C | -40.625 C at -40 C | 126.121 C at 125 C | |
+| AVDD current converting | 116.92 uA (95.77 at -40 C, 149.55 at 125 C) | 82.34 uA | 171.25 uA | 140 uA at tt, 25 C |
+| reading shift, AVDD 3.0 to 3.6 V | 0.417 C (24.615 C at 3.0 V, 24.198 C at 3.6 V) | | | 0.5 C |
 | EN to the first integration cycle | 10.30 us | 12.30 us | 9.30 us | 20 us |
 | output common-mode offset of int1 / int2 after wake-up | 46.4 / 82.4 mV | 42.9 / 74.9 mV | 46.4 / 86.7 mV | |
 | reference current within 1 % after EN | 1.74 us | 1.90 us | 1.54 us | 10 us |
 | AVDD trip of bias_ok, rising / falling | 2.741 / 2.651 V | 2.744 / 2.648 V | 2.738 / 2.653 V | 2.6 to 2.8 V |
 | supply monitor current | 0.37 uA | 0.26 uA | 0.60 uA | 1 uA |
 | AVDD at bias_ok and at the first integration, 10 us ramp | 3.130 V and 3.3 V, reading shift 0 C | | | 2.6 V |
-| AVDD current, EN low | 0.102 uA | 0.096 uA | 0.156 uA | 2 uA |
+| AVDD current, EN low | 0.102 uA | 0.096 uA | 0.155 uA | 2 uA |
 | DVDD current, EN low (without kt_digital's gates, which run as RTL) | 0.016 uA | 0.007 uA | 0.677 uA | reported |
 | OTA1 DC gain, in the extracted kt_sc1 loop | 74.2 dB | 73.9 dB | 73.8 dB | 60 dB |
 | OTA1 phase margin, in the extracted kt_sc1 loop | 96.8 deg | 96.7 deg | 97.2 deg | 55 deg |
@@ -103,21 +103,21 @@ blocks as schematics, unless the row says otherwise. The flash rows come from th
 | flash threshold error, worst of 20 seeds at 125 C and 3.0 V (tt, ss) | 0.230 bin | 0.212 bin | | 0.5 bin |
 | comparator decision, 5 mV overdrive, nominal devices | 7.4 ns | 9.3 ns | 6.7 ns | 50 ns |
 | comparator decision, 5 mV overdrive, slowest of 20 seeds | 8.5 ns | 11.0 ns | 7.4 ns | 50 ns |
+| seven-comparator count less the count of U2 after the 64th integration, two conversions | 0 | 0 | 0 | 0 |
 
 The flash rows come from the schematic; the bench takes kt_bias's operating point at each
 corner and seed (doc/notes/flash-bench.md), and 20 seeds at tt, slow and fast and at 125 C
 and 3.0 V gave every figure. The slowest decision at 125 C and 3.0 V over seeds is 7.5 ns.
 
-With the redrawn kt_sc1 extracted, the codes are 8 to 16 lower (0.21 to 0.42 C) than in the
-CI run of d3e309f at every corner and temperature, while the schematic netlists of 5daa2be
-and 9dd9fe9 read the same code at tt and 25 C (doc/notes/conversion-speed.md). The shift
-comes with the new drawing and is close to a constant offset, which the one-point trim
-removes.
+Since commit 3b626c1 all seven comparators read the second integrator after the 64th
+integration cycle. Before it the flash read U2 one cycle early and the middle comparator read
+a cleared integrator, and the CI run of 9038606 read one or two bins (8 or 16 codes) away
+from the codes above at every corner and temperature (doc/notes/residue-read.md).
 
 The slow, tt and fast corners are ss at 3.0 V and -40 C, tt at 3.3 V and 25 C, and ff at
 3.6 V and 125 C, with DVDD at 1.08, 1.2 and 1.32 V. The reading steps in bins of 8 codes
-(0.21 C) where the residue changes by one, so the 3.0 and 3.6 V conversions gave one code
-while the 3.3 V conversion read one bin higher.
+(0.21 C) where the residue changes by one. The 3.0, 3.3 and 3.6 V conversions at tt read one
+bin apart, falling with the supply.
 
 ![one conversion](img/conversion_tt.png)
 

@@ -209,3 +209,14 @@ temperatures runs tt at 25 C again beside the corner's own run, and the ramp ben
 full-supply conversion beside it. What is left to try: the flash's decision edges on fewer
 runs, or its transient at reltol 1e-3, which the earlier deck needed 1e-4 to run through and
 which would need all 105 runs compared seed by seed against 1e-4.
+
+The clean-clone CI run of b013510 took 82 minutes. For its first 35 minutes a two-conversion
+whole-circuit run started by hand (slow, schematic) shared the 8 cores, so it had nine
+ngspice runs on eight cores while the conversions ran. Its conversions took 1953 to 2313 s of
+CPU each, against 1672 to 1799 s in the run of 9038606, and kt_int1's offset run at slow, at
+nice 10, had not finished within its 30 minutes and gave no figure. The residue bench added
+three runs of 957 s of CPU in all. Side by side on an otherwise idle machine
+(`tools/speed_side_by_side.py --first 5d71f48 --schematic`, tt and 25 C), the netlist and
+logic of b013510 took 1263 s and those of 5d71f48 1291 s, with U1 and U2 within 8.3 and
+4.8 uV at the 67 sampling instants, so the change of the residue read costs no CPU and the
+higher figures come from the load of that run.

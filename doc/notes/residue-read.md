@@ -46,3 +46,16 @@ four integration cycles a conversion (FL made I63 differ from I62), after it thr
 first conversion passed before the fix only because comparator 4 happened to decide high on
 the cleared int2. After the fix U2 held to within 0.1 mV through the first half of the read
 cycle and was under 1 uV after the half-cycle reset at tt.
+
+Two whole-circuit runs by hand, every block from its schematic, with the comparator
+outputs, CKF and RSTH saved besides the conversion bench's nodes (commit 3b626c1):
+
+- tt, 25 C, one conversion: CKF rose 17 ns after the edge that ends I63 and RSTH 1.7 ns
+  after that cycle's falling edge. U2 after I63 was -22.9 mV (207.4 mV a cycle earlier),
+  r was 3 where U2 gives 3, and CODE 7244 (24.823 C) matched the formula on the sampled
+  bits. In a later side-by-side pair at tt and 25 C, b013510 read 7244 again and the
+  netlist and logic of 5d71f48 read 7252 (doc/notes/conversion-speed.md, CI time).
+- slow, -40 C, two conversions: both read 4740 (-40.416 C) with the same bitstream, r = 2
+  where U2 gives 2, and U2 after I63 at -181.6 and -181.3 mV. After the half-cycle reset
+  U1 was -0.008 mV and U2 under 1 uV, against 0.028 mV and under 1 uV at the start of the
+  first conversion's I0, after the wake reset.
