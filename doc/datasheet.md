@@ -103,7 +103,7 @@ blocks as schematics, unless the row says otherwise. The flash rows come from th
 | flash threshold error, worst of 20 seeds at 125 C and 3.0 V (tt, ss) | 0.230 bin | 0.212 bin | | 0.5 bin |
 | comparator decision, 5 mV overdrive, nominal devices | 7.4 ns | 9.3 ns | 6.7 ns | 50 ns |
 | comparator decision, 5 mV overdrive, slowest of 20 seeds | 8.5 ns | 11.0 ns | 7.4 ns | 50 ns |
-| seven-comparator count less the count of U2 after the 64th integration, two conversions | 0 | 0 | 0 | 0 |
+| seven-comparator count less the count of U2 after the 64th integration, two conversions (schematic) | 0 | 0 | 0 | 0 |
 
 The flash rows come from the schematic; the bench takes kt_bias's operating point at each
 corner and seed (doc/notes/flash-bench.md), and 20 seeds at tt, slow and fast and at 125 C
